@@ -1,0 +1,44 @@
+# ==============================================================================
+# Makefile                              Build, simulate and test lilvpp
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/lilvpp.toml
+CORNER  ?= tt
+BENCH   ?= system
+export PYTHONPATH := $(CURDIR)/python
+
+SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
+
+.PHONY: all system figures tables sim test signoff trip-vref0 clean
+
+# Whole circuit at one corner, then its plots
+all: figures
+
+system:
+	signoff sim $(CONFIG) system --corner $(CORNER)
+
+figures: system
+	$(PYTHON) -m lilvpp.plots $(SYSTEM_RUN) doc/figures
+
+# gm/ID and inverter delay tables
+tables:
+	$(PYTHON) -m lilvpp.tables --out doc/tables
+
+# One bench at one corner while designing
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+	signoff lock
+
+signoff:
+	signoff run $(CONFIG)
+
+# R4 check outside CI: VREF through 0 ohm against the 1 kohm of the trip row
+trip-vref0:
+	signoff sim $(CONFIG) trip_vref0 --corner slow
+
+clean:
+	rm -rf build

@@ -1,0 +1,201 @@
+# ==============================================================================
+# measure.py                 Wake, band, ripple and sigma measurements
+# ==============================================================================
+"""Figures read from the waveforms that the benches write with wrdata.
+
+Run as a bench's post script:
+    python3 -m lilvpp.measure band FILE --signal vpp --start 0.2u --low 1.14 --high 1.26 --prefix wake
+    python3 -m lilvpp.measure sigma FILE
+"""
+
+import argparse
+import math
+import os
+import re
+import statistics
+import sys
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)\s*", str(text))
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    return float(match[1]) * SCALES[match[2]]
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file holding the named vectors, in that order: time and one list a name."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no waveform file {path}")
+    time, values = [], {name: [] for name in names}
+    with open(path) as handle:
+        for count, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * len(names):
+                raise MeasureError(f"{path}:{count}: {len(words)} columns, expected {2 * len(names)} for {names}")
+            try:
+                row = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{count}: unreadable line {line.strip()!r}") from None
+            if any(math.isnan(value) for value in row):
+                raise MeasureError(f"{path}:{count}: NaN in the waveform")
+            if time and row[0] < time[-1]:
+                raise MeasureError(f"{path}:{count}: time runs backwards")
+            time.append(row[0])
+            for n, name in enumerate(names):
+                values[name].append(row[2 * n + 1])
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    return time, values
+
+
+def band_entry(time, signal, start, low, high, hold):
+    """First time after start from which the signal stays inside [low, high] for at least hold seconds.
+
+    A pass through the band that leaves again before hold is not an entry. Returns None if the signal never enters."""
+    if not low < high:
+        raise MeasureError(f"band {low} to {high} is empty")
+    if start > time[-1]:
+        raise MeasureError(f"start {start} is after the end of the record {time[-1]}")
+    entry = None
+    for n, (moment, value) in enumerate(zip(time, signal)):
+        if moment < start:
+            continue
+        inside = low <= value <= high
+        if inside and entry is None:
+            entry = moment if n == 0 or time[n - 1] < start else _crossing(time, signal, n, low, high)
+        elif not inside:
+            entry = None
+        if entry is not None and moment - entry >= hold:
+            return entry
+    return None
+
+
+def _crossing(time, signal, n, low, high):
+    """Time between points n-1 and n at which the signal crossed into the band."""
+    before, after = signal[n - 1], signal[n]
+    edge = low if before < low else high if before > high else after
+    if before == after:
+        return time[n]
+    share = (edge - before) / (after - before)
+    return time[n - 1] + min(max(share, 0.0), 1.0) * (time[n] - time[n - 1])
+
+
+def extremes(time, signal, start, stop=None):
+    """Lowest and highest value in the window [start, stop]."""
+    window = [value for moment, value in zip(time, signal) if moment >= start and (stop is None or moment <= stop)]
+    if not window:
+        raise MeasureError(f"no points between {start} and {stop}")
+    return min(window), max(window)
+
+
+def ripple(time, signal, start, stop=None):
+    low, high = extremes(time, signal, start, stop)
+    return high - low
+
+
+def normal_quantile(p):
+    """Inverse of the standard normal distribution (Acklam's rational approximation, error below 1.2e-9)."""
+    if not 0 < p < 1:
+        raise MeasureError(f"quantile of {p}")
+    a = [-3.969683028665376e+01, 2.209460984245205e+02, -2.759285104469687e+02, 1.383577518672690e+02, -3.066479806614716e+01, 2.506628277459239e+00]
+    b = [-5.447609879822406e+01, 1.615858368580409e+02, -1.556989798598866e+02, 6.680131188771972e+01, -1.328068155288572e+01]
+    c = [-7.784894002430293e-03, -3.223964580411365e-01, -2.400758277161838e+00, -2.549732539343734e+00, 4.374664141464968e+00, 2.938163982698783e+00]
+    d = [7.784695709041462e-03, 3.224671290700398e-01, 2.445134137142996e+00, 3.754408661907416e+00]
+    if p < 0.02425:
+        q = math.sqrt(-2 * math.log(p))
+        return (((((c[0] * q + c[1]) * q + c[2]) * q + c[3]) * q + c[4]) * q + c[5]) / ((((d[0] * q + d[1]) * q + d[2]) * q + d[3]) * q + 1)
+    if p > 1 - 0.02425:
+        return -normal_quantile(1 - p)
+    q = p - 0.5
+    r = q * q
+    return (((((a[0] * r + a[1]) * r + a[2]) * r + a[3]) * r + a[4]) * r + a[5]) * q / (((((b[0] * r + b[1]) * r + b[2]) * r + b[3]) * r + b[4]) * r + 1)
+
+
+def sigma_fit(samples):
+    """Mean and sigma of mismatch samples, by moments and by a straight-line fit on normal probability axes.
+
+    The fit's slope is sigma and its intercept the mean (Blom plotting positions). A long tail shows as the two
+    sigmas parting. The upper bound is the one-sided 95 % bound of sigma from the chi-square distribution."""
+    values = sorted(float(value) for value in samples)
+    count = len(values)
+    if count < 3:
+        raise MeasureError(f"{count} samples are too few for a sigma")
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    scores = [normal_quantile((rank + 1 - 0.375) / (count + 0.25)) for rank in range(count)]
+    score_mean = statistics.fmean(scores)
+    slope = sum((s - score_mean) * (v - mean) for s, v in zip(scores, values)) / sum((s - score_mean) ** 2 for s in scores)
+    # Wilson-Hilferty approximation of the 5 % chi-square quantile
+    dof = count - 1
+    chi = dof * (1 - 2 / (9 * dof) - 1.6448536 * math.sqrt(2 / (9 * dof))) ** 3
+    return {"count": count, "mean": mean, "sigma": sigma, "fit_mean": mean, "fit_sigma": slope,
+            "sigma_upper95": sigma * math.sqrt(dof / chi), "mean_over_sigma": mean / sigma if sigma else math.inf}
+
+
+def read_samples(path):
+    if not os.path.exists(path):
+        raise MeasureError(f"no sample file {path}")
+    values = []
+    with open(path) as handle:
+        for count, line in enumerate(handle, 1):
+            text = line.split("#")[0].strip()
+            if text:
+                try:
+                    values.append(float(text))
+                except ValueError:
+                    raise MeasureError(f"{path}:{count}: unreadable sample {text!r}") from None
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+    band = commands.add_parser("band", help="band entry and extremes after it")
+    band.add_argument("file")
+    band.add_argument("--signal", default="vpp")
+    band.add_argument("--start", default="0", help="enable time")
+    band.add_argument("--low", type=float, default=1.14)
+    band.add_argument("--high", type=float, default=1.26)
+    band.add_argument("--hold", default="100n", help="time the signal must stay in the band")
+    band.add_argument("--prefix", required=True, help="figure prefix: wake_us, settle_us or band")
+    band.add_argument("--extremes", action="store_true", help="also print the lowest and highest value after entry")
+    sigma = commands.add_parser("sigma", help="mean and sigma of samples, one a line")
+    sigma.add_argument("file")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "band":
+            folder = os.environ.get("SIGNOFF_DIR", ".")
+            path = args.file if os.path.isabs(args.file) else os.path.join(folder, args.file)
+            time, values = read_wrdata(path, [args.signal])
+            signal, start = values[args.signal], number(args.start)
+            entry = band_entry(time, signal, start, args.low, args.high, number(args.hold))
+            if entry is None:
+                # A signal that never enters prints no time; signoff then fails the row for a missing figure
+                print(f"{args.prefix}: no entry into {args.low} to {args.high} V after {start:g} s; last value {signal[-1]:.4f} V")
+                return 1
+            print(f"{args.prefix}_us = {(entry - start) * 1e6:.4f}")
+            if args.extremes:
+                low, high = extremes(time, signal, entry)
+                print(f"{args.signal}_min_v = {low:.5f}")
+                print(f"{args.signal}_max_v = {high:.5f}")
+        else:
+            fit = sigma_fit(read_samples(args.file))
+            for name, value in fit.items():
+                print(f"{name} = {value:.6g}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,210 @@
+# ==============================================================================
+# test_measure.py                Measurement code on synthetic waveforms
+# ==============================================================================
+
+import math
+import random
+
+import pytest
+
+from lilvpp import measure
+
+
+def ramp_then_hold(rate, start=0.2e-6, base=1.0, level=1.20, step=1e-9, stop=3e-6):
+    """VDD until start, then a straight rise at rate V/s up to level, then flat."""
+    time = [n * step for n in range(round(stop / step) + 1)]
+    signal = [base if t < start else min(level, base + rate * (t - start)) for t in time]
+    return time, signal
+
+
+def write(path, columns):
+    time = columns[0]
+    with open(path, "w") as handle:
+        for n, moment in enumerate(time):
+            handle.write(" ".join(f"{moment:.9e} {column[n]:.9e}" for column in columns[1:]) + "\n")
+
+
+# Band entry
+
+def test_entry_of_a_ramp():
+    time, signal = ramp_then_hold(rate=0.2e6)
+    entry = measure.band_entry(time, signal, 0.2e-6, 1.14, 1.26, 100e-9)
+    assert entry - 0.2e-6 == pytest.approx(0.7e-6, abs=2e-9)
+
+
+def test_entry_follows_the_rate():
+    slow = measure.band_entry(*ramp_then_hold(rate=0.1e6), 0.2e-6, 1.14, 1.26, 100e-9)
+    fast = measure.band_entry(*ramp_then_hold(rate=0.2e6), 0.2e-6, 1.14, 1.26, 100e-9)
+    assert (slow - 0.2e-6) == pytest.approx(2 * (fast - 0.2e-6), rel=0.01)
+
+
+def test_pass_through_overshoot_is_not_entry():
+    # rises past the band to 1.30 V, then falls back into it at 1.5 us
+    time = [n * 1e-9 for n in range(3001)]
+    signal = []
+    for t in time:
+        if t < 0.5e-6:
+            signal.append(1.0 + 0.6 * t / 0.5e-6)
+        elif t < 1.5e-6:
+            signal.append(1.30)
+        else:
+            signal.append(1.20)
+    entry = measure.band_entry(time, signal, 0.0, 1.14, 1.26, 100e-9)
+    assert entry == pytest.approx(1.5e-6, abs=2e-9)
+
+
+def test_falling_entry_from_above():
+    time = [n * 1e-9 for n in range(2001)]
+    signal = [1.40 - 0.4 * min(t, 1e-6) / 1e-6 for t in time]
+    entry = measure.band_entry(time, signal, 0.0, 1.14, 1.26, 100e-9)
+    assert entry == pytest.approx(0.35e-6, abs=2e-9)
+
+
+def test_never_entering_gives_none():
+    time, signal = ramp_then_hold(rate=0.2e6, level=1.10)
+    assert measure.band_entry(time, signal, 0.2e-6, 1.14, 1.26, 100e-9) is None
+
+
+def test_time_before_start_is_ignored():
+    time, signal = ramp_then_hold(rate=0.2e6)
+    signal = [1.2 if t < 0.1e-6 else value for t, value in zip(time, signal)]
+    entry = measure.band_entry(time, signal, 0.2e-6, 1.14, 1.26, 100e-9)
+    assert entry == pytest.approx(0.9e-6, abs=2e-9)
+
+
+def test_empty_band_fails():
+    time, signal = ramp_then_hold(rate=0.2e6)
+    with pytest.raises(measure.MeasureError):
+        measure.band_entry(time, signal, 0.2e-6, 1.26, 1.14, 100e-9)
+
+
+# Extremes and ripple
+
+def test_extremes_pick_lowest_and_highest_in_both_orders():
+    time = [0, 1, 2, 3, 4]
+    assert measure.extremes(time, [1.20, 1.15, 1.25, 1.18, 1.21], 0) == (1.15, 1.25)
+    assert measure.extremes(time, [1.21, 1.25, 1.15, 1.18, 1.20], 0) == (1.15, 1.25)
+
+
+def test_extremes_respect_the_window():
+    time = [0, 1, 2, 3, 4]
+    assert measure.extremes(time, [1.0, 1.15, 1.25, 1.18, 1.30], 1, 3) == (1.15, 1.25)
+
+
+def test_ripple_of_a_sawtooth():
+    time = [n * 1e-9 for n in range(1000)]
+    signal = [1.18 + 0.02 * ((n % 20) / 19) for n in range(1000)]
+    assert measure.ripple(time, signal, 0) == pytest.approx(0.02, rel=1e-6)
+
+
+def test_ripple_of_an_empty_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ripple([0, 1], [1, 1], 5)
+
+
+# Sigma fit
+
+def test_sigma_fit_of_a_known_gaussian():
+    rng = random.Random(7)
+    samples = [rng.gauss(1.18, 0.006) for _ in range(2000)]
+    fit = measure.sigma_fit(samples)
+    assert fit["mean"] == pytest.approx(1.18, abs=0.001)
+    assert fit["sigma"] == pytest.approx(0.006, rel=0.05)
+    assert fit["fit_sigma"] == pytest.approx(0.006, rel=0.05)
+    assert fit["sigma_upper95"] > fit["sigma"]
+
+
+def test_sigma_fit_sign_and_scale():
+    samples = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    fit = measure.sigma_fit(samples)
+    doubled = measure.sigma_fit([2 * value for value in samples])
+    assert fit["sigma"] == pytest.approx(math.sqrt(0.025))
+    assert doubled["sigma"] == pytest.approx(2 * fit["sigma"])
+    assert measure.sigma_fit([0.3 + value for value in samples])["mean_over_sigma"] > 0
+    assert measure.sigma_fit([-0.3 + value for value in samples])["mean_over_sigma"] < 0
+
+
+def test_sigma_fit_order_does_not_matter():
+    samples = [0.21, 0.25, 0.19, 0.30, 0.22]
+    assert measure.sigma_fit(samples) == measure.sigma_fit(list(reversed(samples)))
+
+
+def test_sigma_upper_bound_for_fifty_samples():
+    # chi-square 5 % point for 49 degrees of freedom is 33.93, so the bound is sigma * sqrt(49 / 33.93)
+    fit = measure.sigma_fit([float(n) for n in range(50)])
+    assert fit["sigma_upper95"] / fit["sigma"] == pytest.approx(math.sqrt(49 / 33.93), rel=0.002)
+
+
+def test_normal_quantile_known_points():
+    assert measure.normal_quantile(0.5) == pytest.approx(0.0, abs=1e-9)
+    assert measure.normal_quantile(0.975) == pytest.approx(1.959964, abs=1e-6)
+    assert measure.normal_quantile(0.00135) == pytest.approx(-3.0, abs=1e-3)
+
+
+def test_too_few_samples_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.sigma_fit([1.0, 2.0])
+
+
+# Files
+
+def test_wrdata_round_trip(tmp_path):
+    time, signal = ramp_then_hold(rate=0.2e6, stop=1e-6)
+    path = tmp_path / "vpp.txt"
+    write(path, [time, signal, [0.0] * len(time)])
+    read_time, values = measure.read_wrdata(str(path), ["vpp", "wl"])
+    assert read_time[-1] == pytest.approx(1e-6)
+    assert values["vpp"][-1] == pytest.approx(signal[-1])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "absent.txt"), ["vpp"])
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "vpp.txt"
+    path.write_text("0 1.0\n1e-9 1.0\n2e-9 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["vpp"])
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "vpp.txt"
+    path.write_text("0 1.0 0 2.0\n1e-9 1.0 1e-9 2.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["vpp"])
+
+
+def test_backward_time_fails(tmp_path):
+    path = tmp_path / "vpp.txt"
+    path.write_text("0 1.0\n2e-9 1.0\n1e-9 1.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["vpp"])
+
+
+def test_command_prints_wake_and_extremes(tmp_path, capsys):
+    time, signal = ramp_then_hold(rate=0.2e6)
+    write(tmp_path / "vpp.txt", [time, signal])
+    assert measure.main(["band", str(tmp_path / "vpp.txt"), "--start", "0.2u", "--prefix", "wake", "--extremes"]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[0] == "wake_us = 0.7000"
+    assert lines[1] == "vpp_min_v = 1.14000"
+    assert lines[2] == "vpp_max_v = 1.20000"
+
+
+def test_command_fails_without_entry(tmp_path):
+    time, signal = ramp_then_hold(rate=0.2e6, level=1.1)
+    write(tmp_path / "vpp.txt", [time, signal])
+    assert measure.main(["band", str(tmp_path / "vpp.txt"), "--start", "0.2u", "--prefix", "wake"]) != 0
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    assert measure.main(["band", str(tmp_path / "none.txt"), "--prefix", "wake"]) != 0
+
+
+def test_numbers_with_suffixes():
+    assert measure.number("0.2u") == pytest.approx(0.2e-6)
+    assert measure.number("100n") == pytest.approx(1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.number("fast")

@@ -208,3 +208,58 @@ def test_numbers_with_suffixes():
     assert measure.number("100n") == pytest.approx(1e-7)
     with pytest.raises(measure.MeasureError):
         measure.number("fast")
+
+
+# Edges, averages and refresh cycles
+
+def square(period=20e-9, high=1.0, stop=200e-9, step=0.5e-9):
+    time = [n * step for n in range(round(stop / step) + 1)]
+    return time, [high if (t % period) < period / 2 else 0.0 for t in time]
+
+
+def test_edges_rising_and_falling_differ():
+    time, signal = square()
+    rising = measure.edges(time, signal, 0.5, rising=True)
+    falling = measure.edges(time, signal, 0.5, rising=False)
+    assert rising[0] == pytest.approx(19.75e-9, abs=1e-12)
+    assert falling[0] == pytest.approx(9.75e-9, abs=1e-12)
+    assert len(rising) == 10 and len(falling) == 10
+
+
+def test_average_of_a_square_wave_is_half():
+    time, signal = square()
+    assert measure.average(time, signal, 0, 200e-9) == pytest.approx(0.5, abs=0.01)
+
+
+def test_average_of_a_ramp():
+    time = [n * 1e-9 for n in range(101)]
+    assert measure.average(time, [2.0 * t / 100e-9 for t in time], 0, 100e-9) == pytest.approx(1.0)
+    assert measure.average(time, [-2.0 * t / 100e-9 for t in time], 50e-9, 100e-9) == pytest.approx(-1.5)
+
+
+def test_average_outside_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0, 1], [1, 1], 0, 2)
+
+
+def test_cycle_average_uses_whole_cycles():
+    # a current pulse of 1 mA for 1 ns at each event, every 100 ns, on 10 uA: 10 uA + 10 uA average
+    step = 0.1e-9
+    time = [n * step for n in range(round(1e-6 / step) + 1)]
+    current = [10e-6 + (1e-3 if (t % 100e-9) < 1e-9 else 0.0) for t in time]
+    events = [n * 100e-9 for n in range(10)]
+    value, cycles, span = measure.cycle_average(time, current, events, 50e-9)
+    assert value == pytest.approx(20e-6, rel=0.02)
+    assert cycles == 8
+    assert span == pytest.approx(800e-9)
+
+
+def test_cycle_average_needs_two_events():
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_average([0, 1], [1, 1], [0.5], 0)
+
+
+def test_values_before_events():
+    time = [n * 1e-9 for n in range(101)]
+    signal = [t * 1e9 for t in time]
+    assert measure.values_before(time, signal, [50e-9, 80.5e-9], 2e-9) == pytest.approx([48.0, 78.5])

@@ -102,6 +102,56 @@ def ripple(time, signal, start, stop=None):
     return high - low
 
 
+def edges(time, signal, level, rising=True):
+    """Times at which the signal crosses level in one direction, interpolated between points."""
+    found = []
+    for n in range(1, len(time)):
+        before, after = signal[n - 1], signal[n]
+        if (before < level <= after) if rising else (before > level >= after):
+            found.append(time[n - 1] + (level - before) / (after - before) * (time[n] - time[n - 1]))
+    return found
+
+
+def average(time, signal, start, stop):
+    """Time average of the signal over [start, stop], by the trapezoid rule with the ends interpolated."""
+    if not start < stop:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the record {time[0]} to {time[-1]}")
+    area = 0.0
+    for n in range(1, len(time)):
+        left, right = max(time[n - 1], start), min(time[n], stop)
+        if right <= left:
+            continue
+        span = time[n] - time[n - 1]
+        at_left = signal[n - 1] + (signal[n] - signal[n - 1]) * (left - time[n - 1]) / span
+        at_right = signal[n - 1] + (signal[n] - signal[n - 1]) * (right - time[n - 1]) / span
+        area += 0.5 * (at_left + at_right) * (right - left)
+    return area / (stop - start)
+
+
+def cycle_average(time, signal, events, start):
+    """Average of the signal between the first and the last event after start, so over whole refresh cycles."""
+    inside = [moment for moment in events if moment >= start]
+    if len(inside) < 2:
+        raise MeasureError(f"{len(inside)} events after {start}: a whole refresh cycle needs two")
+    return average(time, signal, inside[0], inside[-1]), len(inside) - 1, inside[-1] - inside[0]
+
+
+def values_before(time, signal, moments, lead):
+    """The signal at lead seconds before each of the moments."""
+    found = []
+    for moment in moments:
+        target = moment - lead
+        if target < time[0]:
+            continue
+        n = next(n for n in range(1, len(time)) if time[n] >= target)
+        span = time[n] - time[n - 1]
+        share = (target - time[n - 1]) / span if span else 1.0
+        found.append(signal[n - 1] + share * (signal[n] - signal[n - 1]))
+    return found
+
+
 def normal_quantile(p):
     """Inverse of the standard normal distribution (Acklam's rational approximation, error below 1.2e-9)."""
     if not 0 < p < 1:

@@ -263,3 +263,94 @@ def test_values_before_events():
     time = [n * 1e-9 for n in range(101)]
     signal = [t * 1e9 for t in time]
     assert measure.values_before(time, signal, [50e-9, 80.5e-9], 2e-9) == pytest.approx([48.0, 78.5])
+
+
+# Pump charge and supply figures
+
+def pulses(period=20e-9, step=0.1e-9, stop=200e-9, back=0.0):
+    """A 1 mA pulse 2 ns long in each half period, then back times as much flowing back for 2 ns."""
+    half = round(period / 2 / step)
+    time, current = [], []
+    for n in range(round(stop / step) + 1):
+        phase = (n % half) * step
+        time.append(n * step)
+        current.append(1e-3 if 1e-9 <= phase + 1e-13 < 3e-9 else -back * 1e-3 if 5e-9 <= phase + 1e-13 < 7e-9 else 0.0)
+    return time, current
+
+
+def test_charge_split_forward_and_back():
+    time, current = pulses(back=0.02)
+    windows = measure.charge_split(time, current, [n * 10e-9 for n in range(11)])
+    assert len(windows) == 10
+    for _, _, forward, backward in windows:
+        assert forward == pytest.approx(2e-12, rel=0.06)
+        assert backward == pytest.approx(0.04e-12, rel=0.06)
+    share, fired = measure.returned_share(windows)
+    assert share == pytest.approx(0.02, rel=0.05)
+    assert fired == 10
+
+
+def test_returned_share_picks_the_worst_window_in_both_orders():
+    low, high = (0, 1, 1.0, 0.001), (1, 2, 1.0, 0.005)
+    assert measure.returned_share([low, high])[0] == pytest.approx(0.005)
+    assert measure.returned_share([high, low])[0] == pytest.approx(0.005)
+
+
+def test_returned_share_ignores_skipped_events():
+    fired, skipped = (0, 1, 1.0, 0.001), (1, 2, 0.001, 0.001)
+    share, count = measure.returned_share([fired, skipped])
+    assert share == pytest.approx(0.001)
+    assert count == 1
+
+
+def test_returned_share_without_delivery_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.returned_share([(0, 1, 0.0, 0.1)])
+
+
+def test_supply_command(tmp_path, capsys, monkeypatch):
+    # 100 uA drawn from VDD, plates rising every 20 ns, 50 uA out at 1.2 V from 1.0 V: 60 %
+    step = 0.1e-9
+    time = [n * step for n in range(round(400e-9 / step) + 1)]
+    plate_a = [1.0 if (t % 20e-9) < 10e-9 else 0.0 for t in time]
+    plate_b = [0.0 if (t % 20e-9) < 10e-9 else 1.0 for t in time]
+    write(tmp_path / "supply.txt", [time, [1.2] * len(time), [-100e-6] * len(time), plate_a, plate_b])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["supply", str(tmp_path / "supply.txt"), "--start", "50n", "--load", "50u"]) == 0
+    out = capsys.readouterr().out
+    assert "idd_ua = 100.0000" in out
+    assert "eff_pct = 60.000" in out
+
+
+def test_pump_command(tmp_path, capsys, monkeypatch):
+    # VPP ramps into the band 1 us after enable; the flying node sits 20 mV under VDD before each rise
+    step = 0.1e-9
+    time = [n * step for n in range(round(2e-6 / step) + 1)]
+    vpp = [min(1.2, 1.0 + 0.14 * max(t - 0.1e-6, 0) / 1e-6) for t in time]
+    _, current = pulses(stop=2e-6, back=0.004)
+    plate_a = [1.0 if (t % 20e-9) < 10e-9 else 0.0 for t in time]
+    plate_b = [0.0 if (t % 20e-9) < 10e-9 else 1.0 for t in time]
+    fly_a = [2.0 if level else 0.98 for level in plate_a]
+    fly_b = [2.0 if level else 0.98 for level in plate_b]
+    gate_a = [2.9 if level else 1.0 for level in plate_a]
+    gate_b = [3.0 if level else 1.0 for level in plate_b]
+    write(tmp_path / "wake.txt", [time, vpp, current, fly_a, fly_b, plate_a, plate_b, gate_a, gate_b])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u"]) == 0
+    out = capsys.readouterr().out
+    assert "wake_us = 1.0000" in out
+    assert "gate_peak_v = 3.0000" in out
+    assert "fly_min_v = 0.9800" in out
+    assert "fly_deficit_mv = 20.00" in out
+    share = float(out.split("returned_pct = ")[1].split()[0])
+    assert share == pytest.approx(0.4, rel=0.06)
+
+
+def test_band_command_picks_the_named_column(tmp_path, capsys):
+    time, signal = ramp_then_hold(rate=0.2e6)
+    write(tmp_path / "system.txt", [time, [0.0] * len(time), signal])
+    assert measure.main(["band", str(tmp_path / "system.txt"), "--columns", "wl,vpp", "--signal", "vpp",
+                         "--start", "0.2u", "--prefix", "entry"]) == 0
+    assert capsys.readouterr().out.split("\n")[0] == "entry_us = 0.7000"
+    assert measure.main(["band", str(tmp_path / "system.txt"), "--columns", "wl,vpp", "--signal", "ml",
+                         "--prefix", "entry"]) != 0

@@ -152,6 +152,36 @@ def values_before(time, signal, moments, lead):
     return found
 
 
+def charge_split(time, current, bounds):
+    """Charge carried forward and backward by the current in each window between successive bounds."""
+    windows = []
+    for left, right in zip(bounds, bounds[1:]):
+        forward = backward = 0.0
+        for n in range(1, len(time)):
+            a, b = max(time[n - 1], left), min(time[n], right)
+            if b <= a:
+                continue
+            span = time[n] - time[n - 1]
+            i_a = current[n - 1] + (current[n] - current[n - 1]) * (a - time[n - 1]) / span
+            i_b = current[n - 1] + (current[n] - current[n - 1]) * (b - time[n - 1]) / span
+            forward += 0.5 * (max(i_a, 0.0) + max(i_b, 0.0)) * (b - a)
+            backward += 0.5 * (max(-i_a, 0.0) + max(-i_b, 0.0)) * (b - a)
+        windows.append((left, right, forward, backward))
+    return windows
+
+
+def returned_share(windows, floor=0.1):
+    """Worst share of charge returned against charge delivered, over the windows that delivered at least
+    floor times the largest delivery (skipped events deliver almost nothing)."""
+    if not windows:
+        raise MeasureError("no event windows")
+    largest = max(forward for _, _, forward, _ in windows)
+    if largest <= 0:
+        raise MeasureError("no window delivered any charge")
+    fired = [(backward / forward) for _, _, forward, backward in windows if forward >= floor * largest]
+    return max(fired), len(fired)
+
+
 def normal_quantile(p):
     """Inverse of the standard normal distribution (Acklam's rational approximation, error below 1.2e-9)."""
     if not 0 < p < 1:
@@ -206,18 +236,78 @@ def read_samples(path):
     return values
 
 
+def _run_file(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return name if os.path.isabs(name) else os.path.join(folder, name)
+
+
+def _vdd():
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return number(os.environ["SIGNOFF_VDD"])
+
+
+def pump_figures(args):
+    names = ["vpp", "ipump", "fa", "fb", "plate_a", "plate_b", "gate_a", "gate_b"]
+    time, values = read_wrdata(_run_file(args.file), names)
+    vdd, start = _vdd(), number(args.start)
+    entry = band_entry(time, values["vpp"], start, 1.14, 1.26, 100e-9)
+    if entry is None:
+        print(f"pump: no entry into 1.14 to 1.26 V after {start:g} s; last value {values['vpp'][-1]:.4f} V")
+        return 1
+    print(f"wake_us = {(entry - start) * 1e6:.4f}")
+    print(f"gate_peak_v = {max(max(values['gate_a']), max(values['gate_b'])):.4f}")
+    rises = {branch: [moment for moment in edges(time, values[f"plate_{branch}"], vdd / 2) if moment > start]
+             for branch in "ab"}
+    bounds = sorted(rises["a"] + rises["b"])
+    share, fired = returned_share(charge_split(time, values["ipump"], bounds))
+    print(f"returned_pct = {100 * share:.4f}")
+    print(f"fired_events = {fired}")
+    before = [level for branch in "ab" for level in values_before(time, values[f"f{branch}"], rises[branch], number(args.lead))]
+    if not before:
+        raise MeasureError("no fired event to read the flying node before")
+    print(f"fly_min_v = {min(before):.4f}")
+    print(f"fly_deficit_mv = {1000 * (vdd - min(before)):.2f}")
+    return 0
+
+
+def supply_figures(args):
+    time, values = read_wrdata(_run_file(args.file), ["vpp", "ivdd", "plate_a", "plate_b"])
+    vdd, start, load = _vdd(), number(args.start), number(args.load)
+    events = sorted(edges(time, values["plate_a"], vdd / 2) + edges(time, values["plate_b"], vdd / 2))
+    # ngspice gives a source's current into its positive node, so the supply's output is its negative
+    current, cycles, span = cycle_average(time, [-value for value in values["ivdd"]], events, start)
+    print(f"idd_ua = {current * 1e6:.4f}")
+    print(f"cycle_events = {cycles}")
+    print(f"cycle_span_us = {span * 1e6:.4f}")
+    if load:
+        inside = [moment for moment in events if moment >= start]
+        vpp = average(time, values["vpp"], inside[0], inside[-1])
+        print(f"eff_pct = {100 * vpp * load / (vdd * current):.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
     band = commands.add_parser("band", help="band entry and extremes after it")
     band.add_argument("file")
     band.add_argument("--signal", default="vpp")
+    band.add_argument("--columns", default="", help="names of every vector in the file, comma-separated (default: the signal alone)")
     band.add_argument("--start", default="0", help="enable time")
     band.add_argument("--low", type=float, default=1.14)
     band.add_argument("--high", type=float, default=1.26)
     band.add_argument("--hold", default="100n", help="time the signal must stay in the band")
     band.add_argument("--prefix", required=True, help="figure prefix: wake_us, settle_us or band")
     band.add_argument("--extremes", action="store_true", help="also print the lowest and highest value after entry")
+    pump = commands.add_parser("pump", help="wake, gate peak, returned charge and refill level of the pump")
+    pump.add_argument("file", help="wrdata of vpp, pump output current, fa, fb, plate a, plate b, gate a, gate b")
+    pump.add_argument("--start", default="0", help="enable time")
+    pump.add_argument("--lead", default="0.2n", help="how long before a plate rise the flying node is read")
+    supply = commands.add_parser("supply", help="VDD current and efficiency over whole refresh cycles")
+    supply.add_argument("file", help="wrdata of vpp, VDD source current, plate a, plate b")
+    supply.add_argument("--start", required=True, help="first time to count from")
+    supply.add_argument("--load", default="0", help="load current from VPP, for the efficiency")
     sigma = commands.add_parser("sigma", help="mean and sigma of samples, one a line")
     sigma.add_argument("file")
     args = parser.parse_args(argv)
@@ -225,7 +315,10 @@ def main(argv=None):
         if args.command == "band":
             folder = os.environ.get("SIGNOFF_DIR", ".")
             path = args.file if os.path.isabs(args.file) else os.path.join(folder, args.file)
-            time, values = read_wrdata(path, [args.signal])
+            columns = args.columns.split(",") if args.columns else [args.signal]
+            if args.signal not in columns:
+                raise MeasureError(f"{args.signal} is not among the columns {columns}")
+            time, values = read_wrdata(path, columns)
             signal, start = values[args.signal], number(args.start)
             entry = band_entry(time, signal, start, args.low, args.high, number(args.hold))
             if entry is None:
@@ -237,6 +330,10 @@ def main(argv=None):
                 low, high = extremes(time, signal, entry)
                 print(f"{args.signal}_min_v = {low:.5f}")
                 print(f"{args.signal}_max_v = {high:.5f}")
+        elif args.command == "pump":
+            return pump_figures(args)
+        elif args.command == "supply":
+            return supply_figures(args)
         else:
             fit = sigma_fit(read_samples(args.file))
             for name, value in fit.items():

@@ -1,0 +1,44 @@
+efficiency: VPP output power over all VDD power at 50 uA
+* ==============================================================================
+* efficiency.sp                                               Efficiency at 50 uA
+* ==============================================================================
+
+.include ../cells/clk4ph.spice
+.include ../cells/pump_drv.spice
+.include ../cells/pump_core.spice
+.include ../cells/vpp_res.spice
+.include ../cells/vpp_div.spice
+.include ../cells/cmp_sa.spice
+.include ../cells/lvl_shift.spice
+.include ../cells/wl_drv.spice
+.include ../cells/lilvpp.spice
+
+* ==============================================================================
+* Supplies, clock, enable and reference
+* ==============================================================================
+VDD  vdd     0 {vdd}
+VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+RCLK clk_in  clk 1k
+VEN  en_in   0 pwl(0 0 100n 0 100.05n {vdd})
+REN  en_in   en 1k
+VREF vref_in 0 {vref}
+RREF vref_in vref 1k
+VSEL sel_in  0 0
+RSEL sel_in  wlsel 1k
+ILOAD vpp 0 pwl(0 0 100n 0 100.1n 50u)
+
+XGEN vdd 0 clk en vref wlsel wl vpp lilvpp
+XCWL wl 0 cap_cmim w=4.5u l=4.5u
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+.save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
+.tran 0.1n 2u
+
+.control
+run
+wrdata efficiency.txt v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
+.endc
+
+.end

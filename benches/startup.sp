@@ -1,0 +1,45 @@
+startup: power-up from 0 V with enable high to band entry
+* ==============================================================================
+* startup.sp                          Power-up from 0 V with enable high
+* ==============================================================================
+
+.include ../cells/clk4ph.spice
+.include ../cells/pump_drv.spice
+.include ../cells/pump_core.spice
+.include ../cells/vpp_res.spice
+.include ../cells/vpp_div.spice
+.include ../cells/cmp_sa.spice
+.include ../cells/lvl_shift.spice
+.include ../cells/wl_drv.spice
+.include ../cells/lilvpp.spice
+
+* ==============================================================================
+* Supplies, clock, enable and reference
+* ==============================================================================
+* VDD ramps from 0 over 200 ns and settles at 300 ns. EN and CLK follow VDD.
+VDD  vdd     0 pwl(0 0 100n 0 300n {vdd})
+VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+ECLK clk_rail 0 vol='v(clk_in)*v(vdd)/{vdd}'
+RCLK clk_rail clk 1k
+REN  vdd     en 1k
+VREF vref_in 0 {vref}
+RREF vref_in vref 1k
+VSEL sel_in  0 0
+RSEL sel_in  wlsel 1k
+ILOAD vpp 0 pwl(0 0 300n 0 300.1n 50u)
+
+XGEN vdd 0 clk en vref wlsel wl vpp lilvpp
+XCWL wl 0 cap_cmim w=4.5u l=4.5u
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+.save v(vpp) v(vdd)
+.tran 0.1n 1.8u
+
+.control
+run
+wrdata startup.txt v(vpp)
+.endc
+
+.end

@@ -226,7 +226,7 @@ def row_deck():
 
 
 def system_deck():
-    start_ns = 3000.0
+    start_ns = 2200.0
     at = Times(start_ns)
     lines = head("system.sp", "system: whole circuit, wake, load steps, ternary write and two searches",
                  "lilvpp with its TCAM row at every step")
@@ -239,13 +239,13 @@ def system_deck():
         "VSS  vss    0 0",
         "VCLK clk_in 0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)",
         "RCLK clk_in clk 1k",
-        "VEN  en_in  0 pwl(0 0 100n 0 100.05n {vdd})",
+        "VEN  en_in  0 pwl(0 0 50n 0 50.05n {vdd})",
         "REN  en_in  en 1k",
         "VREF vref_in 0 {vref}",
         "RREF vref_in vref 1k",
         "",
-        "* 50 uA from enable, a step to no load at 2.0 us and back at 2.6 us",
-        "ILOAD vpp vss pwl(0 0 100n 0 100.1n 50u 2000n 50u 2000.1n 0 2600n 0 2600.1n 50u)",
+        "* 50 uA from enable, a step to no load at 1.4 us and back at 1.8 us",
+        "ILOAD vpp vss pwl(0 0 50n 0 50.1n 50u 1400n 50u 1400.1n 0 1800n 0 1800.1n 50u)",
     ]
     lines += stimulus(at)
     lines += title("Generator and row")
@@ -262,7 +262,7 @@ def system_deck():
         "wrdata system.txt v(vpp) v(wl) v(xrow.ml) v(match)",
         ".endc",
     ]
-    lines += checks("'0.5*v(vpp)'", at)
+    lines += checks("0.6", at)
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -34,7 +34,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
-.tran 0.1n 6u
+.tran 0.1n 3u
 
 .control
 run

@@ -26,7 +26,8 @@ VREF vref_in 0 {vref}
 RREF vref_in vref 1k
 VSEL sel_in  0 0
 RSEL sel_in  wlsel 1k
-ILOAD vpp 0 pwl(0 0 300n 0 300.1n 50u)
+* 50 uA at 1.2 V as a resistor, so the load falls with VPP during power-up
+RLOAD vpp 0 24k
 
 XGEN vdd 0 clk en vref wlsel wl vpp lilvpp
 XCWL wl 0 cap_cmim w=4.5u l=4.5u

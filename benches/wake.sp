@@ -31,10 +31,10 @@ ILOAD vpp 0 pwl(0 0 100n 0 100.1n 50u)
 * ==============================================================================
 * The blocks are wired as in lilvpp, with a 0 V probe between the pump and VPP
 * so that the charge each event returns from VPP can be read.
-XCLK  clk en up cmpck pa pb boa bob bia bib hoa hob hia hib vdd 0 clk4ph
-XDRV  pa pb boa bob bia bib hoa hob hia hib dpa dpb kia kib koa kob ria rib
-+     roa rob vdd vpp 0 pump_drv
-XCORE dpa dpb kia kib koa kob ria rib roa rob enh vdd vppc 0 pump_core
+XCLK  clk en up cmpck pa pb oa ob ra rb ia ib ja jb vdd 0 clk4ph
+XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
++     vdd vpp 0 pump_drv
+XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vppc 0 pump_core
 VIPP  vppc vpp 0
 XRES  vpp 0 vpp_res
 XDIV  vpp vfb 0 vpp_div
@@ -55,12 +55,12 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 * Analysis
 * ==============================================================================
-.save v(vpp) i(VIPP) v(xcore.fa) v(xcore.fb) v(dpa) v(dpb) v(xcore.goa) v(xcore.gob)
-.tran 0.1n 1.6u
+.save v(vpp) i(VIPP) v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go)
+.tran 0.1n 2u
 
 .control
 run
-wrdata wake.txt v(vpp) i(VIPP) v(xcore.fa) v(xcore.fb) v(dpa) v(dpb) v(xcore.goa) v(xcore.gob)
+wrdata wake.txt v(vpp) i(VIPP) v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go)
 .endc
 
 .end

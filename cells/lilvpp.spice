@@ -7,14 +7,14 @@
 * ------------------------------------------------------------------------------
 * Clock phases and gating
 * ------------------------------------------------------------------------------
-XCLK  CLK EN UP CMPCK PA PB BOA BOB BIA BIB HOA HOB HIA HIB VDD VSS clk4ph
+XCLK  CLK EN UP CMPCK PA PB OA OB RA RB IA IB JA JB VDD VSS clk4ph
 
 * ------------------------------------------------------------------------------
 * Drivers and pump
 * ------------------------------------------------------------------------------
-XDRV  PA PB BOA BOB BIA BIB HOA HOB HIA HIB DPA DPB KIA KIB KOA KOB RIA RIB
-+     ROA ROB VDD VPP VSS pump_drv
-XCORE DPA DPB KIA KIB KOA KOB RIA RIB ROA ROB ENH VDD VPP VSS pump_core
+XDRV  PA PB OA OB RA RB IA IB JA JB DPA DPB KOA KOB ROA ROB KIA KIB RIA RIB
++     VDD VPP VSS pump_drv
+XCORE DPA DPB KOA KOB ROA ROB KIA KIB RIA RIB ENH VDD VPP VSS pump_core
 XRES  VPP VSS vpp_res
 
 * ------------------------------------------------------------------------------

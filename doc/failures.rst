@@ -42,3 +42,27 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 
 2.6 Time step too small near a balanced decision
    One mismatch sample stopped with "timestep too small" at VREF. A 1 Tohm shunt on every node (``rshunt``) cleared it and moved that sample's trip by under 0.1 mV. Three of fifty runs with VREF through 0 ohm still stopped this way.
+
+3 Pump, drivers and clock generator
+-----------------------------------
+
+3.1 Boost drivers of sg13_hv on VPP too slow at wake
+   With the kick drivers, level shifters and reset controls built of sg13_hv and supplied from VPP, every VPP-side edge took 3 to 5 ns at tt while VPP was near VDD (sg13_hv threshold 0.64 V at tt and 0.74 V at the slow corner). Each event delivered too little, VPP fell below VDD, the drivers slowed further and VPP collapsed at tt and at the slow corner. The VPP-side stages are now sg13_lv, which is inside its 1.5 V rating while VPP is regulated. The open-loop bench, which is not regulated, then places sg13_lv devices on VPP, and this is listed as open.
+
+3.2 Inverting delay tap
+   The first delay cell had a starved inverter and two restoring inverters, so each tap inverted the clock and every phase came out wrong. The tap is now the starved inverter and one restoring inverter.
+
+3.3 Delay taps too long
+   A starved inverter with L = 1 um into 30 fF gave 1.8 to 3.6 ns at tt, so the output kick never fitted into its half period. The tap is now L = 0.5 um with the PMOS 3.5 times the NMOS into 15 fF: 0.6 ns at tt, 0.45 ns at the fast corner, about 1.6 ns at the slow corner.
+
+3.4 Five taps left no refill window at the slow corner
+   With five taps the refill kick lasted about 1.5 ns at the slow corner and the flying node was refilled to only 0.23 V. The sequence now uses three taps: plate at tap 1, reset release at tap 2, output kick at tap 3, and the mirror of this at the CLK edge that ends the event.
+
+3.5 Input-gate reset left the gate below VDD
+   An NMOS reset from VDD to the input gate, turned on by the flying node, left the gate at the flying node less a threshold (about 0.6 V), so the refill kick reached only 1.6 V and the flying node was not refilled. The input gate now has the same bootstrapped PMOS reset as the output gate, driven from its own reset phase.
+
+3.6 Output gate left high as the plate fell
+   The bootstrapped PMOS reset alone could not pull the output gate down as fast as the flying node fell with the plate, so the output switch returned charge from VPP (3.7 % of the delivered charge at tt). An sg13_hv NMOS from the gate to the flying node, driven by the reset control, now pulls the gate down with it, and the plate falls in 0.7 ns instead of 0.2 ns.
+
+3.7 Operating point without a DC path
+   The boosted gates and flying nodes have no DC path, and the operating point did not converge. The configuration sets ``rshunt=1e12`` for every run.

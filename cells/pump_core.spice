@@ -1,0 +1,57 @@
+* ==============================================================================
+* pump_core.spice               Gate-boosted two-branch doubler and clamp
+* ==============================================================================
+
+.subckt pump_core DPA DPB KOA KOB ROA ROB KIA KIB RIA RIB ENH VDD VPP VSS
+XA DPA KOA ROA KIA RIA VDD VPP VSS pump_core_branch
+XB DPB KOB ROB KIB RIB VDD VPP VSS pump_core_branch
+
+* ------------------------------------------------------------------------------
+* Standby clamp
+* ------------------------------------------------------------------------------
+XMCL VPP ENH VDD VPP sg13_hv_pmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=14u pd=14u $ holds VPP at VDD while disabled, charges it at power-up
+.ends pump_core
+
+.subckt pump_core_branch DP KO RO KI RI VDD VPP VSS
+
+* ------------------------------------------------------------------------------
+* Flying capacitor
+* ------------------------------------------------------------------------------
+XCF F DP cap_cmim w=51.64u l=51.64u $ 4.0 pF
+
+* ------------------------------------------------------------------------------
+* Input switch
+* ------------------------------------------------------------------------------
+* The gate rests at VDD and is kicked by VPP only to refill. Its reset is
+* built as the output gate's below, with the n-well on the gate node.
+XMI  VDD GI F   VSS sg13_hv_nmos w=30u l=0.6u ng=6 as=3.0p ad=2.6p ps=37u pd=32u $ refills 4 pF within 30 mV in 5 ns at ss
+XCBI GI  KI     cap_cmim w=17u l=17u $ 0.43 pF, kick ratio about 0.8
+XMRI VDD RCI GI GI  sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XPRI RCI RI  GI GI  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XNRI RCI RI  VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* ------------------------------------------------------------------------------
+* Output switch
+* ------------------------------------------------------------------------------
+* The gate is tied to the flying node until just before its kick and again
+* from just after it, so it starts each kick from the flying-node peak and
+* rests at the lower node. The reset PMOS is driven from an inverter supplied
+* by the gate node itself, so it stays off while the gate rides above F.
+XMO  F   GO VPP VSS sg13_hv_nmos w=40u l=0.6u ng=8 as=4.0p ad=3.5p ps=49u pd=43u $ 0.4 V overdrive at 1.40 V, ss
+XCBO GO  KO     cap_cmim w=21u l=21u $ 0.66 pF, kick ratio about 0.83
+XMRO F   RC GO  GO  sg13_hv_pmos w=6u l=0.6u ng=2 as=1.0p ad=1.0p ps=8.7u pd=8.7u $ GO follows the plate edge within 1 ns
+XPRC RC  RO GO  GO  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u $ weak, loses to XNRC with RO at VPP
+XNRC RC  RO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* The PMOS alone is too weak to follow F down when the plate falls, and the
+* switch then returned VPP's charge. This NMOS pulls GO down to F from RO.
+XMND GO  RO F   VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4p ad=3.0p ps=25u pd=21u $ GO within 0.2 V of F through the plate fall
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+CwF  F  VSS 20f $ switch drains and top-plate strap
+CwGO GO VSS 10f
+CwGI GI VSS 10f
+CwRC RC VSS 2f
+CwRCI RCI VSS 2f
+.ends pump_core_branch

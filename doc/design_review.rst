@@ -1,0 +1,76 @@
+.. ============================================================================
+.. design_review.rst             Review findings and the runs that cover them
+.. ============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added R9. Each finding is listed in the table below with its failing case, its severity, the fix taken, the bench or test that covers it and its result so far. Results name the run that made them and are from the schematic at the corner given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - R1
+     - Output switch limited by its threshold at the slow corner: a gate kicked by a VDD driver peaks near 2.6 V and VPP settles near 1.35 to 1.41 V at 50 uA.
+     - Blocks open_loop
+     - Boost drivers supplied from VPP, so the output gate peaks near the flying node plus 0.83 VPP. The drivers are sg13_lv, not sg13_hv as planned (doc/failures.rst, 3.1).
+     - openloop bench at slow; gate peak in the wake bench
+     - RESULT_R1
+   * - R2
+     - A gate left high after its kick returns charge from VPP when the plate falls, and VPP is held near VDD.
+     - Blocks vpp_low and wake
+     - Every gate rests at the lower of its nodes, with reset phases from clk4ph. The output gate also has an NMOS pull-down to the flying node (doc/failures.rst, 3.6).
+     - wake bench: returned charge under 1 % of the delivered charge
+     - RESULT_R2
+   * - R3
+     - Trip allocation over its own limit: 26.2 mV of 3 sigma at the plan's values.
+     - Blocks trip_spread
+     - Comparator offset at most 2.8 mV sigma at its input, kickback at most 3 mV.
+     - trip bench, 50 samples at slow (row trip_spread)
+     - Met in a run of ``signoff sim signoff/lilvpp.toml trip --corner slow --samples 50``: mean 1.1800 V, 3 sigma 21.7 mV. The comparator offset is 3.6 mV sigma at its input, over its 2.8 mV allocation, and the divider takes 1.06 mV.
+   * - R4
+     - Kickback unequal on the two comparator inputs moves the trip mean 18 mV.
+     - Blocks trip_spread and vpp_low
+     - 4.5 pF cap_cmim on the divider tap and on VREF inside the comparator.
+     - trip bench through 1 kohm, trip_vref0 bench through 0 ohm
+     - Means 1.18004 V (1 kohm) and 1.18093 V (0 ohm) over the 47 of 50 slow samples that finished with VREF through 0 ohm, 0.89 mV apart. Three of those runs stopped with a time step too small.
+   * - R5
+     - Input boosts without their own gating cost 50 uA, or leave a branch unrefilled after a skipped slot.
+     - Blocks idle_current
+     - Each branch's refill is gated by its own last decision, held into the next half period.
+     - idle bench at tt; flying-node level before each fired event in the wake bench
+     - RESULT_R5
+   * - R6
+     - Write-margin target with no room for its 50-sample estimate.
+     - Blocks write_margin
+     - Cell with a weak pull-up and a 0.3 um access device.
+     - wmargin bench, 50 samples at slow
+     - Met in a run of ``signoff sim signoff/lilvpp.toml wmargin --corner slow --samples 50``: mean 0.400 V, sigma 14.7 mV, mean over sigma 27.2.
+   * - R7
+     - CPU budget without mismatch samples and fault reruns.
+     - CI time
+     - System bench kept to about 2.2 us simulated, mismatch only on the trip and write-margin rows.
+     - .ci/run prints each bench's CPU time and the wall time
+     - RESULT_R7
+   * - R8
+     - Efficiency stretch row out of reach with the plan's allocations.
+     - Minor
+     - None yet. The row is expected to stay unmet.
+     - efficiency bench at tt
+     - RESULT_R8
+   * - R9
+     - Nothing in the plan brings the output-switch gate to the flying-node peak before its kick. At wake from 0.9 V the gate would start at VPP and get only 0.75 V of drive against a 1.03 V threshold, so VPP would not rise.
+     - Blocks wake and open_loop
+     - The output-gate reset is an sg13_hv PMOS from the flying node to the gate, driven by an inverter supplied from the gate node. It holds the gate at the flying node from the plate rise to just before the kick, and follows the gate through the kick without a source-gate voltage, so it stays off up to 3.3 V.
+     - wake bench from VPP = VDD at every corner
+     - RESULT_R9

@@ -19,7 +19,9 @@ idle: VDD current with no load over whole refresh cycles
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
-VEN  en_in   0 pwl(0 0 100n 0 100.05n {vdd})
+* Enabled from the start with VPP just above the trip, so that the run spends
+* its time on refresh cycles and not on the wake.
+VEN  en_in   0 {vdd}
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
 RREF vref_in vref 1k
@@ -34,7 +36,8 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
-.tran 0.1n 3u
+.ic v(vpp)=1.19
+.tran 0.1n 4.5u
 
 .control
 run

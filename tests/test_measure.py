@@ -354,3 +354,14 @@ def test_band_command_picks_the_named_column(tmp_path, capsys):
     assert capsys.readouterr().out.split("\n")[0] == "entry_us = 0.7000"
     assert measure.main(["band", str(tmp_path / "system.txt"), "--columns", "wl,vpp", "--signal", "ml",
                          "--prefix", "entry"]) != 0
+
+
+def test_burst_starts_split_at_long_pauses():
+    events = [1.00e-6, 1.02e-6, 1.04e-6, 3.60e-6, 3.62e-6, 6.1e-6]
+    assert measure.burst_starts(events, 200e-9) == [1.00e-6, 3.60e-6, 6.1e-6]
+    assert measure.burst_starts(list(reversed(events)), 200e-9) == [1.00e-6, 3.60e-6, 6.1e-6]
+
+
+def test_burst_starts_keep_every_event_without_pauses():
+    events = [n * 20e-9 for n in range(10)]
+    assert measure.burst_starts(events, 200e-9) == events

@@ -138,6 +138,15 @@ def cycle_average(time, signal, events, start):
     return average(time, signal, inside[0], inside[-1]), len(inside) - 1, inside[-1] - inside[0]
 
 
+def burst_starts(events, gap):
+    """The first event of each burst, where a burst ends at a pause longer than gap. With no such pause,
+    every event starts a cycle of its own."""
+    ordered = sorted(events)
+    if not any(later - earlier > gap for earlier, later in zip(ordered, ordered[1:])):
+        return ordered
+    return [moment for n, moment in enumerate(ordered) if n == 0 or moment - ordered[n - 1] > gap]
+
+
 def values_before(time, signal, moments, lead):
     """The signal at lead seconds before each of the moments."""
     found = []
@@ -274,7 +283,9 @@ def pump_figures(args):
 def supply_figures(args):
     time, values = read_wrdata(_run_file(args.file), ["vpp", "ivdd", "plate_a", "plate_b"])
     vdd, start, load = _vdd(), number(args.start), number(args.load)
-    events = sorted(edges(time, values["plate_a"], vdd / 2) + edges(time, values["plate_b"], vdd / 2))
+    plates = edges(time, values["plate_a"], vdd / 2) + edges(time, values["plate_b"], vdd / 2)
+    # with no load, refresh events come in bursts, and a whole cycle runs from one burst's start to the next
+    events = burst_starts(plates, 200e-9)
     # ngspice gives a source's current into its positive node, so the supply's output is its negative
     current, cycles, span = cycle_average(time, [-value for value in values["ivdd"]], events, start)
     print(f"idd_ua = {current * 1e6:.4f}")

@@ -25,13 +25,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks open_loop
      - Boost drivers supplied from VPP, so the output gate peaks near the flying node plus 0.83 VPP. The drivers are sg13_lv, not sg13_hv as planned (doc/failures.rst, 3.1).
      - openloop bench at slow; gate peak in the wake bench
-     - RESULT_R1
+     - Open. Open-loop VPP is 1.2535 V at slow against 1.40 V (``signoff sim signoff/lilvpp.toml openloop --corner slow``, commit 63db5ff). The output-gate peak is 2.53 to 2.71 V over the five corners in the wake bench, inside 3.3 V (``signoff run`` on commit 519df7c).
    * - R2
      - A gate left high after its kick returns charge from VPP when the plate falls, and VPP is held near VDD.
      - Blocks vpp_low and wake
      - Every gate rests at the lower of its nodes, with reset phases from clk4ph. The output gate also has an NMOS pull-down to the flying node (doc/failures.rst, 3.6).
      - wake bench: returned charge under 1 % of the delivered charge
-     - RESULT_R2
+     - Open. The wake bench returns 18.7 to 27.9 % of the delivered charge in the worst fired event over the five corners, and 11.8 % of all delivered charge at tt, against 1 % (``signoff run`` on commit 519df7c). The kick is taken off too slowly against the plate fall.
    * - R3
      - Trip allocation over its own limit: 26.2 mV of 3 sigma at the plan's values.
      - Blocks trip_spread
@@ -49,7 +49,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks idle_current
      - Each branch's refill is gated by its own last decision, held into the next half period.
      - idle bench at tt; flying-node level before each fired event in the wake bench
-     - RESULT_R5
+     - Idle current met: 27.3 uA over one whole refresh cycle of 1.6 us at tt (``signoff sim signoff/lilvpp.toml idle --corner tt``, commit 519df7c with the idle bench started in regulation). The flying node is 224 to 468 mV under VDD before the worst fired event over the five corners, against 30 mV, so refill is open.
    * - R6
      - Write-margin target with no room for its 50-sample estimate.
      - Blocks write_margin
@@ -61,16 +61,16 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - CI time
      - System bench kept to about 2.2 us simulated, mismatch only on the trip and write-margin rows.
      - .ci/run prints each bench's CPU time and the wall time
-     - RESULT_R7
+     - Over budget. The system bench takes far more than 5 CPU minutes a corner. The CPU time of every bench is printed by each CI run.
    * - R8
      - Efficiency stretch row out of reach with the plan's allocations.
      - Minor
      - None yet. The row is expected to stay unmet.
      - efficiency bench at tt
-     - RESULT_R8
+     - Unmet as expected: 31.4 % at tt (``signoff sim signoff/lilvpp.toml efficiency --corner tt``, commit 63db5ff).
    * - R9
      - Nothing in the plan brings the output-switch gate to the flying-node peak before its kick. At wake from 0.9 V the gate would start at VPP and get only 0.75 V of drive against a 1.03 V threshold, so VPP would not rise.
      - Blocks wake and open_loop
      - The output-gate reset is an sg13_hv PMOS from the flying node to the gate, driven by an inverter supplied from the gate node. It holds the gate at the flying node from the plate rise to just before the kick, and follows the gate through the kick without a source-gate voltage, so it stays off up to 3.3 V.
      - wake bench from VPP = VDD at every corner
-     - RESULT_R9
+     - Met for wake at every corner: 0.055 us (fast) to 1.021 us (slow) against 3 us, from VPP = VDD at 50 uA (``signoff run`` on commit 519df7c). Start-up from 0 V is still open.

@@ -66,3 +66,18 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 
 3.7 Operating point without a DC path
    The boosted gates and flying nodes have no DC path, and the operating point did not converge. The configuration sets ``rshunt=1e12`` for every run.
+
+4 Benches
+---------
+
+4.1 System bench over its time limit
+   The first system bench simulated 2.2 us with the row's 760 devices beside the generator and did not finish in 30 minutes at tt. The timeline was cut to 1.41 us (wake, a load step to zero and back, then the memory cycle) and the deck sets ``reltol=1e-3``, which halved the time of a 100 ns trial run.
+
+4.2 Expression in a measure's crossing value
+   ngspice does not take an expression such as ``0.5*v(vpp)`` as the value of a ``when`` measure, and the run stopped. The system bench measures the wordline edge at a fixed 0.6 V.
+
+5 Start-up from 0 V (open)
+--------------------------
+
+5.1 No start with a load at power-up
+   With VDD ramped from 0 and EN high, VPP stayed at 0.36 V under a 50 uA current load and at 0.43 V under a 24 kohm load at tt. Below about 0.7 V the sg13_hv devices that the VPP-level reset controls drive do not turn on, so the output gate is not reset and the pump does not start, and the clamp's level shifter cannot hold the clamp on while VPP is below a threshold. Two attempts did not fix it: a diode-connected PMOS from VDD to VPP (VPP stayed at 0.53 V), and releasing the clamp 100 ns after EN through an RC delay (0.44 V). Both were taken out again. The row stays open.

@@ -153,8 +153,10 @@ def checks(wl_half, at):
     for i, value in enumerate(PATTERN):
         d1, d0 = encode(value)
         cell = f"xrow.xcol{i}.xcell"
-        lines.append(f".meas tran s1_{i} find par('v({cell}.q1)-v({cell}.qb1)') at=tchk")
-        lines.append(f".meas tran s0_{i} find par('v({cell}.q0)-v({cell}.qb0)') at=tchk")
+        for half in ("1", "0"):
+            lines.append(f".meas tran q{half}_{i}  find v({cell}.q{half}) at=tchk")
+            lines.append(f".meas tran qb{half}_{i} find v({cell}.qb{half}) at=tchk")
+            lines.append(f".meas tran s{half}_{i}  param='q{half}_{i}-qb{half}_{i}'")
         lines.append(f".meas tran bit_errors_{i} param='0.5*abs(sgn(s1_{i})-({2 * d1 - 1}))"
                      f"+0.5*abs(sgn(s0_{i})-({2 * d0 - 1}))'")
     lines += title("Search results")

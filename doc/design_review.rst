@@ -23,13 +23,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R1
      - Output switch limited by its threshold at the slow corner: a gate kicked by a VDD driver peaks near 2.6 V and VPP settles near 1.35 to 1.41 V at 50 uA.
      - Blocks open_loop
-     - Boost drivers supplied from VPP, so the output gate peaks near the flying node plus 0.83 VPP. The drivers are sg13_lv, not sg13_hv as planned (doc/failures.rst, 3.1).
+     - Boost drivers supplied from VPP, so the output gate peaks near the flying node plus 0.83 VPP. The drivers are sg13_lv, not sg13_hv as planned (Design failures, section 3.1).
      - openloop bench at slow; gate peak in the wake bench
      - Open. Open-loop VPP is 1.2535 V at slow against 1.40 V (``signoff sim signoff/lilvpp.toml openloop --corner slow``, commit 63db5ff). The output-gate peak is 2.53 to 2.71 V over the five corners in the wake bench, inside 3.3 V (``signoff run`` on commit 519df7c).
    * - R2
      - A gate left high after its kick returns charge from VPP when the plate falls, and VPP is held near VDD.
      - Blocks vpp_low and wake
-     - Every gate rests at the lower of its nodes, with reset phases from clk4ph. The output gate also has an NMOS pull-down to the flying node (doc/failures.rst, 3.6).
+     - Every gate rests at the lower of its nodes, with reset phases from clk4ph. The output gate also has an NMOS pull-down to the flying node (Design failures, section 3.6).
      - wake bench: returned charge under 1 % of the delivered charge
      - Open. The wake bench returns 18.7 to 27.9 % of the delivered charge in the worst fired event over the five corners, and 11.8 % of all delivered charge at tt, against 1 % (``signoff run`` on commit 519df7c). The kick is taken off too slowly against the plate fall.
    * - R3

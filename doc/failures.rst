@@ -76,6 +76,9 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.2 Expression in a measure's crossing value
    ngspice does not take an expression such as ``0.5*v(vpp)`` as the value of a ``when`` measure, and the run stopped. The system bench measures the wordline edge at a fixed 0.6 V.
 
+4.3 Measures of unsaved expressions
+   The system bench saves only the nodes that it measures, and a ``find par(...)`` measure reads an internal vector that ``.save`` had left out, so every stored-bit measure failed after a 17-minute run. Each stored node is now found on its own and the difference is taken in a ``param`` measure.
+
 5 Start-up from 0 V (open)
 --------------------------
 

@@ -232,8 +232,8 @@ def system_deck():
     at = Times(start_ns)
     lines = head("system.sp", "system: whole circuit, wake, load steps, ternary write and two searches",
                  "lilvpp with its TCAM row at every step")
-    blocks = ("clk4ph", "pump_drv", "pump_core", "vpp_res", "vpp_div", "cmp_sa", "lvl_shift", "wl_drv",
-              "lilvpp", "tcam16t", "tcam_col", "tcam_row")
+    blocks = ("clk4ph", "pump_drv", "pump_core", "vpp_res", "vpp_div", "cmp_sa", "clamp_ctl",
+              "lvl_shift", "wl_drv", "lilvpp", "tcam16t", "tcam_col", "tcam_row")
     lines += [f".include ../cells/{name}.spice" for name in blocks]
     lines += title("Supplies, clock, enable and reference")
     lines += [
@@ -262,9 +262,14 @@ def system_deck():
         ".option reltol=1e-3",
         f".tran 0.1n {at(13.5)}",
         "",
+        "* quit ends the run here. Without it ngspice -b runs the analysis a second",
+        "* time, and every param measure fails on that pass. rusage prints the CPU time",
+        "* that CI reports, which batch mode prints only at its own end.",
         ".control",
         "run",
         "wrdata system.txt v(vpp) v(wl) v(xrow.ml) v(match)",
+        "rusage time totiter",
+        "quit",
         ".endc",
     ]
     lines += checks("0.6", at)

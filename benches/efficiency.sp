@@ -9,6 +9,7 @@ efficiency: VPP output power over all VDD power at 50 uA
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
+.include ../cells/clamp_ctl.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
 .include ../cells/lilvpp.spice
@@ -36,9 +37,14 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 .save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
 .tran 0.1n 2u
 
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass. rusage prints the CPU time
+* that CI reports, which batch mode prints only at its own end.
 .control
 run
 wrdata efficiency.txt v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
+rusage time totiter
+quit
 .endc
 
 .end

@@ -9,6 +9,7 @@ startup: power-up from 0 V with enable high to band entry
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
+.include ../cells/clamp_ctl.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
 .include ../cells/lilvpp.spice
@@ -36,11 +37,16 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) v(vdd)
-.tran 0.1n 1.8u
+.tran 0.1n 3.5u
 
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass. rusage prints the CPU time
+* that CI reports, which batch mode prints only at its own end.
 .control
 run
 wrdata startup.txt v(vpp)
+rusage time totiter
+quit
 .endc
 
 .end

@@ -9,6 +9,7 @@ wake: enable with VPP at VDD to band entry at 50 uA
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
+.include ../cells/clamp_ctl.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
 
@@ -37,15 +38,18 @@ XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
 XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vppc 0 pump_core
 VIPP  vppc vpp 0
 XRES  vpp 0 vpp_res
-XDIV  vpp vfb 0 vpp_div
+XDIV  vpp vfb vtap 0 vpp_div
 XCMP  cmpck vfb vref up vdd 0 cmp_sa
-XLSEN en enh enhb vdd vpp 0 lvl_shift
+XOK   ckok vtap vref low vdd 0 cmp_sa
+XCCTL en low up cmpck enc ckok vdd 0 clamp_ctl
+XLSEN enc enh enhb vdd vpp 0 lvl_shift
 XLSWL wlsel wlselh wlselhb vdd vpp 0 lvl_shift
 XWLD  wlselhb wl vpp 0 wl_drv
 
 CwUP    up      0 5f
 CwCMPCK cmpck   0 10f
 CwVFB   vfb     0 5f
+CwLOW   low     0 3f
 CwENH   enh     0 20f
 CwWLSHB wlselhb 0 2f
 CwVPP   vpp     0 50f
@@ -58,9 +62,14 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 .save v(vpp) i(VIPP) v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go)
 .tran 0.1n 2u
 
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass. rusage prints the CPU time
+* that CI reports, which batch mode prints only at its own end.
 .control
 run
 wrdata wake.txt v(vpp) i(VIPP) v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go)
+rusage time totiter
+quit
 .endc
 
 .end

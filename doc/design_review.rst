@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added R9. Each finding is listed in the table below with its failing case, its severity, the fix taken, the bench or test that covers it and its result so far. Results name the run that made them and are from the schematic at the corner given.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added R9. R10 records a change to the plan made after a start-up failure in simulation, and was worked through in the same way. Each finding is listed in the table below with its failing case, its severity, the fix taken, the bench or test that covers it and its result so far. Results name the run that made them and are from the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +74,9 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The output-gate reset is an sg13_hv PMOS from the flying node to the gate, driven by an inverter supplied from the gate node. It holds the gate at the flying node from the plate rise to just before the kick, and follows the gate through the kick without a source-gate voltage, so it stays off up to 3.3 V.
      - wake bench from VPP = VDD at every corner
      - Met for wake at every corner: 0.055 us (fast) to 1.021 us (slow) against 3 us, from VPP = VDD at 50 uA (``signoff run`` on commit 519df7c). Start-up from 0 V is still open.
+   * - R10
+     - Power-up from 0 V with EN high. The clamp is off, VPP reaches only VDD less the clamp threshold (0.43 V at tt with a 24 kohm load), and the VPP-side reset controls cannot turn on the sg13_hv switches, so the pump never starts (Design failures, section 5.1).
+     - Blocks startup
+     - A second cmp_sa on a divider tap at VPP x 0.754 holds the clamp on until VPP is above 0.80 V, which is under VDD at every corner. The clamp was widened to 40 um so that it carries the load at that level at the slow corner. The start-up comparator is clocked only while UP is high, to keep the idle current. At wake its latch can hold LOW from standby, so the clamp stays on until its first decision.
+     - startup bench at every corner; wake and idle benches; trip bench with both comparators on VREF
+     - RESULT_R10

@@ -79,8 +79,17 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.3 Measures of unsaved expressions
    The system bench saves only the nodes that it measures, and a ``find par(...)`` measure reads an internal vector that ``.save`` had left out, so every stored-bit measure failed after a 17-minute run. Each stored node is now found on its own and the difference is taken in a ``param`` measure.
 
-5 Start-up from 0 V (open)
---------------------------
+4.4 Analysis run twice
+   In batch mode ngspice runs a deck's analysis once for the ``run`` in its ``.control`` block and again after the block. On the second pass every ``param`` measure fails with "insertnumber: fails", so the system bench's stored-bit figures were lost a second time, although the first pass had printed them (no wrong bit at tt). Every ``.control`` block now ends with ``quit``, which also halves the CPU time of the benches that have one.
+
+5 Start-up from 0 V
+-------------------
 
 5.1 No start with a load at power-up
-   With VDD ramped from 0 and EN high, VPP stayed at 0.36 V under a 50 uA current load and at 0.43 V under a 24 kohm load at tt. Below about 0.7 V the sg13_hv devices that the VPP-level reset controls drive do not turn on, so the output gate is not reset and the pump does not start, and the clamp's level shifter cannot hold the clamp on while VPP is below a threshold. Two attempts did not fix it: a diode-connected PMOS from VDD to VPP (VPP stayed at 0.53 V), and releasing the clamp 100 ns after EN through an RC delay (0.44 V). Both were taken out again. The row stays open.
+   With VDD ramped from 0 and EN high, VPP stayed at 0.36 V under a 50 uA current load and at 0.43 V under a 24 kohm load at tt. The clamp was off because EN was high, so VPP reached only VDD less the threshold of the clamp, and below about 0.7 V the sg13_hv devices that the VPP-level reset controls drive do not turn on. Two attempts did not fix it and were taken out again: a diode-connected PMOS from VDD to VPP (VPP stayed at 0.53 V), and releasing the clamp 100 ns after EN through an RC delay (0.44 V), which let go while VDD was still ramping. The fix is a second cmp_sa on a tap of the divider, which holds the clamp on until VPP is above 0.80 V. The pump then starts as it does from standby.
+
+5.2 Clamp too weak to charge the reservoir
+   With the clamp held on, VPP still rose at only 1 V/us at tt, and at the slow corner the 10 um clamp gives 15 uA at VPP = 0.8 V, under the 33 uA that the 24 kohm load draws there, so VPP would never reach the release level. The clamp was widened to 40 um, which gives 59 uA at that point.
+
+5.3 Idle current with the start-up comparator
+   With the start-up comparator clocked at every decision, the idle bench gave 37.6 uA at tt against 27.3 uA before, over the 35 uA limit. That run also started the comparator's latch with LOW high, so the clamp was on until its first decision, and the two causes were not separated. The comparator's clock is now gated by UP, so it runs only while pump events are asked for and its latch holds LOW while they are skipped. The idle bench now starts both latches as regulation leaves them, and runs 5.5 us so that a whole refresh cycle (3.8 us at tt) fits after the first refresh.

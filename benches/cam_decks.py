@@ -232,8 +232,8 @@ def system_deck():
     at = Times(start_ns)
     lines = head("system.sp", "system: whole circuit, wake, load steps, ternary write and two searches",
                  "lilvpp with its TCAM row at every step")
-    blocks = ("clk4ph", "pump_drv", "pump_core", "vpp_res", "vpp_div", "cmp_sa", "clamp_ctl",
-              "lvl_shift", "wl_drv", "lilvpp", "tcam16t", "tcam_col", "tcam_row")
+    blocks = ("clk4ph", "pump_drv", "pump_core", "vpp_res", "vpp_div", "cmp_sa", "lvl_shift", "wl_drv",
+              "lilvpp", "tcam16t", "tcam_col", "tcam_row")
     lines += [f".include ../cells/{name}.spice" for name in blocks]
     lines += title("Supplies, clock, enable and reference")
     lines += [

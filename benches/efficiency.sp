@@ -9,7 +9,6 @@ efficiency: VPP output power over all VDD power at 50 uA
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
-.include ../cells/clamp_ctl.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
 .include ../cells/lilvpp.spice

@@ -9,7 +9,6 @@ idle: VDD current with no load over whole refresh cycles
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
-.include ../cells/clamp_ctl.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
 .include ../cells/lilvpp.spice
@@ -37,13 +36,8 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
-* VPP starts near the trip, and both comparator latches start as regulation
-* leaves them, with UP and LOW low. At tt the first refresh comes after about
-* 0.5 us and the second about 3.9 us later, because a refresh lifts VPP by
-* about 20 mV and the divider takes it down at 6 mV/us.
-.ic v(vpp)=1.179
-.ic v(xgen.xcmp.q)=0 v(xgen.xcmp.qb)={vdd} v(xgen.xok.q)=0 v(xgen.xok.qb)={vdd}
-.tran 0.1n 5.5u
+.ic v(vpp)=1.19
+.tran 0.1n 4.5u
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass. rusage prints the CPU time

@@ -9,7 +9,6 @@ startup: power-up from 0 V with enable high to band entry
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
-.include ../cells/clamp_ctl.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
 .include ../cells/lilvpp.spice
@@ -37,6 +36,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) v(vdd)
+* to 3.2 us after VDD settles, past the 3 us limit
 .tran 0.1n 3.5u
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second

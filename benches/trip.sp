@@ -5,7 +5,6 @@ VPP trip point of the divider and comparator
 
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
-.include ../cells/clamp_ctl.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -33,14 +32,8 @@ Rck     ck_src   ck      1k
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-Xdiv    vppdiv   fb      tap 0 vpp_div
+Xdiv    vppdiv   fb      0 vpp_div
 Xcmp    ck fb vref up vddcmp 0 cmp_sa
-
-* start-up comparator on the same reference, supplied apart from the one
-* measured and clocked as in lilvpp while UP is high
-Xok     ckok tap vref low vdd 0 cmp_sa
-Xctl    vdd low up ck enc ckok vdd 0 clamp_ctl
-Cw_low  low      0       3f
 
 * gating input of the clock generator
 Xlp     upb up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

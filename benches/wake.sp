@@ -9,7 +9,6 @@ wake: enable with VPP at VDD to band entry at 50 uA
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
-.include ../cells/clamp_ctl.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
 
@@ -38,18 +37,15 @@ XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
 XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vppc 0 pump_core
 VIPP  vppc vpp 0
 XRES  vpp 0 vpp_res
-XDIV  vpp vfb vtap 0 vpp_div
+XDIV  vpp vfb 0 vpp_div
 XCMP  cmpck vfb vref up vdd 0 cmp_sa
-XOK   ckok vtap vref low vdd 0 cmp_sa
-XCCTL en low up cmpck enc ckok vdd 0 clamp_ctl
-XLSEN enc enh enhb vdd vpp 0 lvl_shift
+XLSEN en enh enhb vdd vpp 0 lvl_shift
 XLSWL wlsel wlselh wlselhb vdd vpp 0 lvl_shift
 XWLD  wlselhb wl vpp 0 wl_drv
 
 CwUP    up      0 5f
 CwCMPCK cmpck   0 10f
 CwVFB   vfb     0 5f
-CwLOW   low     0 3f
 CwENH   enh     0 20f
 CwWLSHB wlselhb 0 2f
 CwVPP   vpp     0 50f

@@ -20,22 +20,13 @@ XRES  VPP VSS vpp_res
 * ------------------------------------------------------------------------------
 * Regulation
 * ------------------------------------------------------------------------------
-XDIV  VPP VFB VTAP VSS vpp_div
+XDIV  VPP VFB VSS vpp_div
 XCMP  CMPCK VFB VREF UP VDD VSS cmp_sa
-
-* ------------------------------------------------------------------------------
-* Start-up detector
-* ------------------------------------------------------------------------------
-* LOW is high while VPP is under 0.80 V, and the clamp is then held on. The
-* cell is the regulation comparator, so the reference sees both kickbacks.
-* It is clocked only while UP asks for pump events.
-XOK   CKOK VTAP VREF LOW VDD VSS cmp_sa
-XCCTL EN LOW UP CMPCK ENC CKOK VDD VSS clamp_ctl
 
 * ------------------------------------------------------------------------------
 * Standby clamp control and wordline
 * ------------------------------------------------------------------------------
-XLSEN ENC ENH ENHB VDD VPP VSS lvl_shift
+XLSEN EN ENH ENHB VDD VPP VSS lvl_shift
 XLSWL WLSEL WLSELH WLSELHB VDD VPP VSS lvl_shift
 XWLD  WLSELHB WL VPP VSS wl_drv
 
@@ -45,7 +36,6 @@ XWLD  WLSELHB WL VPP VSS wl_drv
 CwUP    UP     VSS 5f  $ comparator to clock generator
 CwCMPCK CMPCK  VSS 10f $ clock generator to comparator
 CwVFB   VFB    VSS 5f  $ divider tap route
-CwLOW   LOW    VSS 3f  $ start-up comparator to the clamp gate
 CwENH   ENH    VSS 20f $ across the pump to the clamp gate
 CwWLSHB WLSELHB VSS 2f
 CwVPP   VPP    VSS 50f $ VPP strap from reservoir to divider and driver

@@ -9,7 +9,7 @@ XB DPB KOB ROB KIB RIB VDD VPP VSS pump_core_branch
 * ------------------------------------------------------------------------------
 * Standby clamp
 * ------------------------------------------------------------------------------
-XMCL VPP ENH VDD VPP sg13_hv_pmos w=40u l=0.45u ng=8 as=6.8p ad=6.8p ps=56u pd=56u $ 59 uA at VPP 0.8 V, slow, over the 33 uA of the start-up load
+XMCL VPP ENH VDD VPP sg13_hv_pmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=14u pd=14u $ holds VPP at VDD while disabled, charges it at power-up
 .ends pump_core
 
 .subckt pump_core_branch DP KO RO KI RI VDD VPP VSS

@@ -2,7 +2,7 @@
 * vpp_div.spice                      Compensated rhigh divider for VPP sensing
 * ==============================================================================
 
-.subckt vpp_div VPP FB TAP VSS
+.subckt vpp_div VPP FB VSS
 
 * ------------------------------------------------------------------------------
 * Resistor string
@@ -11,8 +11,8 @@
 * so FB = VPP x 0.6/1.18 with the head resistance of every segment matched.
 Xtop1 VPP  t1   VSS rhigh w=2u l=116u b=0     $ 80.5 kohm, 1.2 uA at trip keeps VDD share near 2.4 uA
 Xtop2 t1   t2   VSS rhigh w=2u l=116u b=0     $ 1390 um2 a side for matching
-Xtop3 t2   TAP  VSS rhigh w=2u l=116u b=0     $ TAP = VPP x 0.754, at 0.6 V when VPP is 0.80 V
-Xtop4 TAP  t4   VSS rhigh w=2u l=116u b=0
+Xtop3 t2   t3   VSS rhigh w=2u l=116u b=0
+Xtop4 t3   t4   VSS rhigh w=2u l=116u b=0
 Xtop5 t4   t5   VSS rhigh w=2u l=116u b=0
 Xtop6 t5   FB   VSS rhigh w=2u l=116u b=0
 Xbot1 FB   b1   VSS rhigh w=2u l=120u b=0     $ 83.3 kohm
@@ -34,5 +34,4 @@ Xcbot FB   VSS  cap_cmim w=38.35u l=38.35u    $ 2.21 pF
 * Wire loads
 * ------------------------------------------------------------------------------
 Cw_fb FB   VSS  5f                            $ tap route to the comparator
-Cw_tp TAP  VSS  5f                            $ route to the start-up comparator
 .ends vpp_div

@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added R9. R10 records a change to the plan made after a start-up failure in simulation, and was worked through in the same way. Each finding is listed in the table below with its failing case, its severity, the fix taken, the bench or test that covers it and its result so far. Results name the run that made them and are from the schematic at the corner given.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added R9. R10 records a start-up failure found in simulation, and the change to the plan that it needs. Each finding is listed in the table below with its failing case, its severity, the fix taken, the bench or test that covers it and its result so far. Results name the run that made them and are from the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,6 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R10
      - Power-up from 0 V with EN high. The clamp is off, VPP reaches only VDD less the clamp threshold (0.43 V at tt with a 24 kohm load), and the VPP-side reset controls cannot turn on the sg13_hv switches, so the pump never starts (Design failures, section 5.1).
      - Blocks startup
-     - A second cmp_sa on a divider tap at VPP x 0.754 holds the clamp on until VPP is above 0.80 V, which is under VDD at every corner. The clamp was widened to 40 um so that it carries the load at that level at the slow corner. The start-up comparator is clocked only while UP is high, to keep the idle current. At wake its latch can hold LOW from standby, so the clamp stays on until its first decision.
-     - startup bench at every corner; wake and idle benches; trip bench with both comparators on VREF
-     - RESULT_R10
+     - Hold the clamp on until VPP is near VDD, with a start-up comparator that has a divider and reference of its own, and a clamp wide enough to carry the load at the slow corner. A version that shared the regulation divider and VREF met start-up at every corner but moved the trip, and was taken out (Design failures, section 5.2).
+     - startup bench at every corner; trip bench unchanged
+     - Open. No entry into the band at any corner in the committed design. The shared-divider version entered the band in 0.41 to 2.23 us over the five corners (``.ci/run`` on commit eca275f).

@@ -82,14 +82,16 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.4 Analysis run twice
    In batch mode ngspice runs a deck's analysis once for the ``run`` in its ``.control`` block and again after the block. On the second pass every ``param`` measure fails with "insertnumber: fails", so the system bench's stored-bit figures were lost a second time, although the first pass had printed them (no wrong bit at tt). Every ``.control`` block now ends with ``quit``, which also halves the CPU time of the benches that have one.
 
-5 Start-up from 0 V
--------------------
+5 Start-up from 0 V (open)
+--------------------------
 
 5.1 No start with a load at power-up
-   With VDD ramped from 0 and EN high, VPP stayed at 0.36 V under a 50 uA current load and at 0.43 V under a 24 kohm load at tt. The clamp was off because EN was high, so VPP reached only VDD less the threshold of the clamp, and below about 0.7 V the sg13_hv devices that the VPP-level reset controls drive do not turn on. Two attempts did not fix it and were taken out again: a diode-connected PMOS from VDD to VPP (VPP stayed at 0.53 V), and releasing the clamp 100 ns after EN through an RC delay (0.44 V), which let go while VDD was still ramping. The fix is a second cmp_sa on a tap of the divider, which holds the clamp on until VPP is above 0.80 V. The pump then starts as it does from standby.
+   With VDD ramped from 0 and EN high, VPP stayed at 0.36 V under a 50 uA current load and at 0.43 V under a 24 kohm load at tt. The clamp is off because EN is high, so VPP reaches only VDD less the clamp threshold, and below about 0.7 V the sg13_hv devices that the VPP-level reset controls drive do not turn on. Two attempts did not fix it and were taken out again: a diode-connected PMOS from VDD to VPP (VPP stayed at 0.53 V), and releasing the clamp 100 ns after EN through an RC delay (0.44 V), which let go while VDD was still ramping.
 
-5.2 Clamp too weak to charge the reservoir
-   With the clamp held on, VPP still rose at only 1 V/us at tt, and at the slow corner the 10 um clamp gives 15 uA at VPP = 0.8 V, under the 33 uA that the 24 kohm load draws there, so VPP would never reach the release level. The clamp was widened to 40 um, which gives 59 uA at that point.
+5.2 Third attempt: start-up comparator on the regulation divider
+   A second cmp_sa compared a tap of vpp_div (VPP x 0.754) with VREF and held the clamp on until VPP was above 0.80 V, a NOR gate released the clamp, and the start-up comparator was clocked only while UP was high. The 10 um clamp was too weak to charge the reservoir against the load (15 uA at VPP = 0.8 V at the slow corner, against the 33 uA that the 24 kohm load draws there), so it was widened to 40 um. Start-up then entered the band at every corner, in 0.41 us (fast) to 2.23 us (slow), and wake, the system bench and the idle current (26.7 uA) still met their rows (``.ci/run`` on commit eca275f). The trip row failed in the same run. Straight on VREF, the start-up comparator's kickback moved the trip mean 3.2 mV up, and one of the 50 slow runs stopped with a time step too small at VREF. Through 107 kohm to VREF the shift was 1.3 mV and one run still stopped. Without a cap at the tap, the start-up comparator's kickback swung the tap by 0.4 V. The attempt was taken out, and the row stays open.
 
-5.3 Idle current with the start-up comparator
-   With the start-up comparator clocked at every decision, the idle bench gave 37.6 uA at tt against 27.3 uA before, over the 35 uA limit. That run also started the comparator's latch with LOW high, so the clamp was on until its first decision, and the two causes were not separated. The comparator's clock is now gated by UP, so it runs only while pump events are asked for and its latch holds LOW while they are skipped. The idle bench now starts both latches as regulation leaves them, and runs 5.5 us so that a whole refresh cycle (3.8 us at tt) fits after the first refresh.
+   The next attempt must leave the regulation divider, VREF and the trip bench untouched: a divider and reference of its own for the start-up comparator, each with the 4 pF that the plan asks for on a comparator input, and compensated, so that the reference does not lag VDD at power-up.
+
+5.3 Trip spread depends on the sample set
+   Adding two capacitors to vpp_div changes which random values each of the 50 fixed seeds gives to the comparator, although the capacitors carry no current in the trip bench. With that one change and no start-up comparator, the trip sigma at the slow corner came out at 9.7 mV and mean plus and minus 3 sigma at 1.148 to 1.207 V, outside the 1.155 to 1.205 V row, against 7.2 mV on the sample set of the committed design. The row is met on its fixed samples, but its margin is smaller than the 50-sample figure suggests. The outliers decided in 2.4 to 3.4 ns, so they are offsets and not slow decisions.

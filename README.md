@@ -7,15 +7,11 @@ Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice
 ## 1 Block diagram
 
 ```
- CLK ──► clk4ph ──phases──► pump_drv ──► pump_core ──┬──► VPP ──► lvl_shift ──► wl_drv ──► WL
- EN ──┬──► ▲                              ▲ clamp    ├──► vpp_res      ▲ WLSEL
-      │    │ UP, CMPCK                    │ ENH      ▼
-      │    │                          lvl_shift   vpp_div ─────────────────────┐ TAP
-      │    │                              ▲ ENC      │ VFB                     ▼
-      └────┼────────────────────────► clamp_ctl ◄────┼──────── LOW ──── cmp_sa (start-up)
-           │                                         ▼
-           └─────────────────────────────────────── cmp_sa
- VREF (0.6 V) ──► both cmp_sa
+ CLK ──► clk4ph ──plate, kick and reset phases─► pump_drv ──► pump_core ──┬──► VPP ──┬──► lvl_shift ─► wl_drv ─► WL
+ EN ───►   ▲                                                  ▲ clamp     │   vpp_res │      ▲ WLSEL
+           │ UP, CMPCK                                        └─ ENH      ▼           │
+           └──────────── cmp_sa ◄──── VFB ◄──── vpp_div ◄─────────────────┘           └──► other rows' drivers
+ VREF (0.6 V) ──────────────┘
 ```
 
 The blocks are listed in the following table.
@@ -26,9 +22,8 @@ The blocks are listed in the following table.
 | pump_drv | Tapered sg13_lv plate drivers from VDD, and level shifters and kick drivers supplied from VPP |
 | pump_core | Two branches, each a 4 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp |
 | vpp_res | 200 pF reservoir of 25 cap_cmim units |
-| vpp_div | rhigh divider with ratio 0.6/1.18 and cap_cmim compensation, 4.5 pF at the regulation tap, and a start-up tap at VPP x 0.754 |
-| cmp_sa | StrongARM comparator with SR latch, 4.5 pF on VREF; a second one on a divider tap detects VPP under 0.80 V at power-up |
-| clamp_ctl | Holds the clamp on while EN is low or VPP is under 0.80 V, and clocks the start-up comparator only while UP is high |
+| vpp_div | rhigh divider with ratio 0.6/1.18 and cap_cmim compensation, 4.5 pF at the tap |
+| cmp_sa | StrongARM comparator with SR latch, 4.5 pF on VREF |
 | lvl_shift | Cross-coupled VDD to VPP level shifter, for WLSEL and for the clamp gate |
 | wl_drv | PMOS wordline driver on VPP |
 | lilvpp | Top level |

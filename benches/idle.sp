@@ -19,8 +19,10 @@ idle: VDD current with no load over whole refresh cycles
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
-* Enabled from the start with VPP just above the trip, so that the run spends
-* its time on refresh cycles and not on the wake.
+* Enabled from the start with VPP 1.5 mV above the trip at tt, so that the run
+* spends its time on refresh cycles and not on the wake: with no load VPP falls
+* about 6 mV/us, the first burst comes near 0.3 us, and 3.5 us holds two whole
+* cycles of about 1.5 us.
 VEN  en_in   0 {vdd}
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
@@ -36,8 +38,8 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
-.ic v(vpp)=1.19
-.tran 0.1n 4.5u
+.ic v(vpp)=1.1785
+.tran 0.1n 3.5u
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass. rusage prints the CPU time

@@ -25,19 +25,19 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks open_loop
      - Boost drivers supplied from VPP, so the output gate peaks near the flying node plus 0.83 VPP. The drivers are sg13_lv, not sg13_hv as planned (Design failures, section 3.1).
      - openloop bench at slow; gate peak in the wake bench
-     - Open. Open-loop VPP is 1.2535 V at slow against 1.40 V (``signoff sim signoff/lilvpp.toml openloop --corner slow``, commit 63db5ff). The output-gate peak is 2.53 to 2.71 V over the five corners in the wake bench, inside 3.3 V (``signoff run`` on commit 519df7c).
+     - Open. Open-loop VPP is 1.2535 V at slow against 1.40 V, with the output-gate peak at 2.64 V there. The output-gate peak is 2.53 to 2.71 V over the five corners in the wake bench, inside 3.3 V (``.ci/run`` on commit b705722).
    * - R2
      - A gate left high after its kick returns charge from VPP when the plate falls, and VPP is held near VDD.
      - Blocks vpp_low and wake
      - Every gate rests at the lower of its nodes, with reset phases from clk4ph. The output gate also has an NMOS pull-down to the flying node (Design failures, section 3.6).
      - wake bench: returned charge under 1 % of the delivered charge
-     - Open. The wake bench returns 18.7 to 27.9 % of the delivered charge in the worst fired event over the five corners, and 11.8 % of all delivered charge at tt, against 1 % (``signoff run`` on commit 519df7c). The kick is taken off too slowly against the plate fall.
+     - Open. The wake bench returns 18.7 % (slow) to 27.9 % (fs) of the delivered charge in the worst fired event, 20.3 % at tt, against 1 % (``.ci/run`` on commit b705722). The kick is taken off too slowly against the plate fall.
    * - R3
      - Trip allocation over its own limit: 26.2 mV of 3 sigma at the plan's values.
      - Blocks trip_spread
      - Comparator offset at most 2.8 mV sigma at its input, kickback at most 3 mV.
      - trip bench, 50 samples at slow (row trip_spread)
-     - Met in a run of ``signoff sim signoff/lilvpp.toml trip --corner slow --samples 50``: mean 1.1800 V, 3 sigma 21.7 mV. The comparator offset is 3.6 mV sigma at its input, over its 2.8 mV allocation, and the divider takes 1.06 mV.
+     - Met (``.ci/run`` on commit b705722): mean 1.1800 V, sigma 7.2 mV, so 1.1584 to 1.2017 V over 50 samples at slow. The comparator offset is 3.6 mV sigma at its input, over its 2.8 mV allocation, and the divider takes 1.06 mV.
    * - R4
      - Kickback unequal on the two comparator inputs moves the trip mean 18 mV.
      - Blocks trip_spread and vpp_low
@@ -49,34 +49,34 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks idle_current
      - Each branch's refill is gated by its own last decision, held into the next half period.
      - idle bench at tt; flying-node level before each fired event in the wake bench
-     - Idle current met: 27.3 uA over one whole refresh cycle of 1.6 us at tt (``signoff sim signoff/lilvpp.toml idle --corner tt``, commit 519df7c with the idle bench started in regulation). The flying node is 224 to 468 mV under VDD before the worst fired event over the five corners, against 30 mV, so refill is open.
+     - Idle current met: 26.6 uA over two whole refresh cycles (2.88 us) at tt. The flying node is 224 mV (fast) to 468 mV (slow) under VDD before the worst fired event, 342 mV at tt, against 30 mV, so refill is open (``.ci/run`` on commit b705722).
    * - R6
      - Write-margin target with no room for its 50-sample estimate.
      - Blocks write_margin
      - Cell with a weak pull-up and a 0.3 um access device.
      - wmargin bench, 50 samples at slow
-     - Met in a run of ``signoff sim signoff/lilvpp.toml wmargin --corner slow --samples 50``: mean 0.400 V, sigma 14.7 mV, mean over sigma 27.2.
+     - Met (``.ci/run`` on commit b705722): mean 0.400 V, sigma 14.7 mV, sigma over mean 0.0367 (mean over sigma 27.2).
    * - R7
      - CPU budget without mismatch samples and fault reruns.
      - CI time
      - System bench kept to about 2.2 us simulated, mismatch only on the trip and write-margin rows.
      - .ci/run prints each bench's CPU time and the wall time
-     - Over budget. The system bench takes far more than 5 CPU minutes a corner. The CPU time of every bench is printed by each CI run.
+     - Over the plan's 5 CPU minutes a corner for the system bench: 606 s at tt and 580 to 710 s over the five corners, with eight runs sharing the cores. The whole CI run took 1537 s of wall time on 8 cores and 10 558 s of ngspice analysis time, 3647 s of it in the five start-up runs of 3.5 us (``.ci/run`` on commit b705722). Ending every ``.control`` block with ``quit`` halved the benches' time (Design failures, section 4.4). A 0.5 ns step limit saved about 8 % and moved the wake time by 8 % at tt, and the KLU solver gave the same figures with no gain on the start-up bench; neither was taken.
    * - R8
      - Efficiency stretch row out of reach with the plan's allocations.
      - Minor
      - None yet. The row is expected to stay unmet.
      - efficiency bench at tt
-     - Unmet as expected: 31.4 % at tt (``signoff sim signoff/lilvpp.toml efficiency --corner tt``, commit 63db5ff).
+     - Unmet as expected: 31.4 % at tt (``.ci/run`` on commit b705722).
    * - R9
      - Nothing in the plan brings the output-switch gate to the flying-node peak before its kick. At wake from 0.9 V the gate would start at VPP and get only 0.75 V of drive against a 1.03 V threshold, so VPP would not rise.
      - Blocks wake and open_loop
      - The output-gate reset is an sg13_hv PMOS from the flying node to the gate, driven by an inverter supplied from the gate node. It holds the gate at the flying node from the plate rise to just before the kick, and follows the gate through the kick without a source-gate voltage, so it stays off up to 3.3 V.
      - wake bench from VPP = VDD at every corner
-     - Met for wake at every corner: 0.055 us (fast) to 1.021 us (slow) against 3 us, from VPP = VDD at 50 uA (``signoff run`` on commit 519df7c). Start-up from 0 V is still open.
+     - Met for wake at every corner: 0.055 us (fast) to 1.021 us (slow), 0.227 us at tt, against 3 us, from VPP = VDD at 50 uA (``.ci/run`` on commit b705722). Start-up from 0 V is still open (R10).
    * - R10
-     - Power-up from 0 V with EN high. The clamp is off, VPP reaches only VDD less the clamp threshold (0.43 V at tt with a 24 kohm load), and the VPP-side reset controls cannot turn on the sg13_hv switches, so the pump never starts (Design failures, section 5.1).
+     - Power-up from 0 V with EN high. The clamp is off, VPP reaches only VDD less the clamp threshold (0.43 V at tt with a 24 kohm load), and the VPP-side reset controls cannot turn on the sg13_hv switches, so the pump does not start at 0.9 and 1.0 V (Design failures, section 5.1).
      - Blocks startup
      - Hold the clamp on until VPP is near VDD, with a start-up comparator that has a divider and reference of its own, and a clamp wide enough to carry the load at the slow corner. A version that shared the regulation divider and VREF met start-up at every corner but moved the trip, and was taken out (Design failures, section 5.2).
      - startup bench at every corner; trip bench unchanged
-     - Open. No entry into the band at any corner in the committed design. The shared-divider version entered the band in 0.41 to 2.23 us over the five corners (``.ci/run`` on commit eca275f).
+     - Open. The committed design enters the band at 1.1 V only, in 1.065 us (fast) and 2.167 us (fs); at tt, slow and sf VPP stays at 0.35 to 0.45 V (``.ci/run`` on commit b705722). The shared-divider version entered the band in 0.41 to 2.23 us over the five corners (``.ci/run`` on commit eca275f).

@@ -45,7 +45,33 @@ The top level has the following ports.
 
 ## 3 Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn or extracted yet) and come from one run, `.ci/run` on commit b705722, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C). That run ended in SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason, so the design is not signed off.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| vpp_low | at least 1.14 V | 1.1401 V at every corner: the lowest VPP after band entry is the entry level itself. From 0.15 us after entry to the end of the run, the same waveforms give 1.1775 V at tt and 1.1735 V at fast, the lowest (read off system.txt by a short script, not by the row) | met |
+| vpp_high | at most 1.26 V | 1.1983 V at tt; 1.2011 V at fast, the worst | met |
+| function_tt | 0 errors | 0 at tt (16 ternary cells written, a match and a one-bit mismatch searched) | met |
+| function | 0 errors | 0 at all five corners; write 77 ps (fast) to 532 ps (slow), matchline sense margin 0.62 V (slow) to 1.10 V | met |
+| wake | at most 3.0 us | 0.227 us at tt; 0.055 us (fast) to 1.021 us (slow) | met |
+| startup | at most 3.0 us | 1.065 us at fast and 2.167 us at fs; no entry into the band at tt, slow and sf (VPP stays at 0.35 to 0.45 V) | pending: the pump does not start from 0 V at 0.9 and 1.0 V (Design failures, section 5) |
+| open_loop | at least 1.40 V at slow | 1.2535 V at slow | pending: refill and transfer windows short at the slow corner; drawn core not built |
+| trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | mean 1.1800 V, sigma 7.2 mV, 1.1584 to 1.2017 V | met (see trip_spread_margin in `signoff/pending`) |
+| write_margin | sigma over mean at most 0.2, 50 samples at slow | 0.0367 (mean 0.400 V, sigma 14.7 mV) | met |
+| write_margin_sign | mean at least 0 V | 0.400 V | met |
+| idle_current | at most 35 uA at tt | 26.6 uA over two whole refresh cycles | met |
+| efficiency (stretch) | at least 50 % at tt | 31.4 % | missed, stretch row (design review, R8) |
+| model_wake | at most 15 % | none | pending: the model is not built |
+| ctrl_bench, ctrl_reset | 0 failures, 0 unknowns | none | pending: vpp_ctrl is not built |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | none | pending: vpp_ctrl has not been through the flow |
+
+The same run took 1537 s of wall time on 8 cores and 10 558 s of ngspice analysis time over all benches; the system bench took 606 s at tt.
+
+![VPP in the system bench at tt](doc/figures/system_vpp.png)
+
+![WL, matchline and MATCH during the write and the two searches at tt](doc/figures/system_wl_ml.png)
+
+The first plot shows the wake from VPP = VDD into the band and the refresh events in regulation; the second shows the wordline on VPP during the write, the match (MATCH high) and the one-bit mismatch (matchline discharged). Both are drawn by `python -m lilvpp.plots` from the system bench's waveforms of the run above.
 
 ## 4 Use
 

@@ -19,10 +19,10 @@ idle: VDD current with no load over whole refresh cycles
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
-* Enabled from the start with VPP 1.5 mV above the trip at tt, so that the run
+* Enabled from the start with VPP just above the trip at tt, so that the run
 * spends its time on refresh cycles and not on the wake: with no load VPP falls
-* about 6 mV/us, the first burst comes near 0.3 us, and 3.5 us holds two whole
-* cycles of about 1.5 us.
+* about 6 mV/us, and in the tt run of .ci/run on commit b705722 the bursts
+* started at 0.46, 1.74 and 3.20 us, two whole cycles inside 3.5 us.
 VEN  en_in   0 {vdd}
 REN  en_in   en 1k
 VREF vref_in 0 {vref}

@@ -37,13 +37,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks trip_spread
      - Comparator offset at most 2.8 mV sigma at its input, kickback at most 3 mV.
      - trip bench, 50 samples at slow (row trip_spread)
-     - Met (``.ci/run`` on commit b705722): mean 1.1800 V, sigma 7.2 mV, so 1.1584 to 1.2017 V over 50 samples at slow. The comparator offset is 3.6 mV sigma at its input, over its 2.8 mV allocation, and the divider takes 1.06 mV.
+     - Met (``.ci/run`` on commit b705722): mean 1.1800 V, sigma 7.2 mV, so 1.1584 to 1.2017 V over 50 samples at slow. Referred to the comparator input by the divider ratio 0.6/1.18, that sigma is 3.7 mV, over the 2.8 mV allocated to the comparator offset.
    * - R4
      - Kickback unequal on the two comparator inputs moves the trip mean 18 mV.
      - Blocks trip_spread and vpp_low
      - 4.5 pF cap_cmim on the divider tap and on VREF inside the comparator.
      - trip bench through 1 kohm, trip_vref0 bench through 0 ohm
-     - Means 1.18004 V (1 kohm) and 1.18093 V (0 ohm) over the 47 of 50 slow samples that finished with VREF through 0 ohm, 0.89 mV apart. Three of those runs stopped with a time step too small.
+     - Means 1.18004 V (1 kohm) and 1.18093 V (0 ohm) over the 47 of 50 slow samples that finished with VREF through 0 ohm, 0.89 mV apart. Three of those runs stopped with a time step too small. These figures are from a ``make trip-vref0`` run in an earlier session whose commit was not recorded; the bench is outside CI and was not rerun on commit b705722.
    * - R5
      - Input boosts without their own gating cost 50 uA, or leave a branch unrefilled after a skipped slot.
      - Blocks idle_current

@@ -255,7 +255,7 @@ def system_deck():
     lines += row_instance() + initial_state()
     lines += title("Analysis")
     lines += [
-        ".save v(vpp) v(wl) v(match) v(xrow.ml) v(en)",
+        ".save v(vpp) v(wl) v(match) v(xrow.ml) v(en) v(xgen.up)",
         *cell_saves(),
         "* The row's 760 devices make each time step of the pump costly. A reltol of",
         "* 1e-3 halves the run time and moves VPP by well under a millivolt.",
@@ -267,7 +267,7 @@ def system_deck():
         "* that CI reports, which batch mode prints only at its own end.",
         ".control",
         "run",
-        "wrdata system.txt v(vpp) v(wl) v(xrow.ml) v(match)",
+        "wrdata system.txt v(vpp) v(wl) v(xrow.ml) v(match) v(xgen.up)",
         "rusage time totiter",
         "quit",
         ".endc",

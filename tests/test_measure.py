@@ -365,3 +365,36 @@ def test_burst_starts_split_at_long_pauses():
 def test_burst_starts_keep_every_event_without_pauses():
     events = [n * 20e-9 for n in range(10)]
     assert measure.burst_starts(events, 200e-9) == events
+
+
+# Regulated minimum
+
+def test_first_skip_is_the_first_fall_after_entry():
+    time = [n * 1e-9 for n in range(10)]
+    decision = [1.0, 0.0, 1.0, 1.0, 1.0, 1.0, 0.0, 0.0, 1.0, 0.0]
+    assert measure.first_skip(time, decision, 0.5, 2e-9) == pytest.approx(5.5e-9)
+    assert measure.first_skip(time, [1.0] * 10, 0.5, 0) is None
+
+
+def test_band_command_prints_the_regulated_minimum(tmp_path, capsys, monkeypatch):
+    time = [n * 10e-9 for n in range(200)]
+    # rise into the band (entry at 1.14 V), dip to 1.15 V while every event still fires, then regulate
+    # between 1.17 and 1.19 V
+    vpp = [min(1.0 + 0.004 * n, 1.19) for n in range(60)] + [1.15] + [1.17 + 0.02 * (n % 2) for n in range(139)]
+    up = [1.0] * 70 + [0.0 if n % 3 else 1.0 for n in range(130)]
+    write(tmp_path / "system.txt", [time, vpp, up])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["band", str(tmp_path / "system.txt"), "--columns", "vpp,up", "--prefix", "entry",
+                         "--extremes", "--skip", "up"]) == 0
+    printed = capsys.readouterr().out
+    assert "vpp_min_v = 1.14000" in printed
+    assert "vpp_reg_min_v = 1.17000" in printed
+
+
+def test_band_command_fails_without_a_skip(tmp_path, monkeypatch):
+    time = [n * 10e-9 for n in range(100)]
+    vpp = [min(1.0 + 0.004 * n, 1.19) for n in range(100)]
+    write(tmp_path / "system.txt", [time, vpp, [1.0] * 100])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["band", str(tmp_path / "system.txt"), "--columns", "vpp,up", "--prefix", "entry",
+                         "--skip", "up"]) == 2

@@ -97,6 +97,13 @@ def extremes(time, signal, start, stop=None):
     return min(window), max(window)
 
 
+def first_skip(time, decision, level, after):
+    """Time of the first fall of the comparator's decision through level after the given moment, so the first
+    event that the loop skips. None if every event fired."""
+    falls = [moment for moment in edges(time, decision, level, rising=False) if moment > after]
+    return falls[0] if falls else None
+
+
 def ripple(time, signal, start, stop=None):
     low, high = extremes(time, signal, start, stop)
     return high - low
@@ -311,6 +318,8 @@ def main(argv=None):
     band.add_argument("--hold", default="100n", help="time the signal must stay in the band")
     band.add_argument("--prefix", required=True, help="figure prefix: wake_us, settle_us or band")
     band.add_argument("--extremes", action="store_true", help="also print the lowest and highest value after entry")
+    band.add_argument("--skip", default="", help="column of the comparator decision: also print the lowest value "
+                      "from the first skipped event to the end, the regulated minimum")
     pump = commands.add_parser("pump", help="wake, gate peak, returned charge and refill level of the pump")
     pump.add_argument("file", help="wrdata of vpp, pump output current, fa, fb, plate a, plate b, gate a, gate b")
     pump.add_argument("--start", default="0", help="enable time")
@@ -341,6 +350,13 @@ def main(argv=None):
                 low, high = extremes(time, signal, entry)
                 print(f"{args.signal}_min_v = {low:.5f}")
                 print(f"{args.signal}_max_v = {high:.5f}")
+            if args.skip:
+                if args.skip not in columns:
+                    raise MeasureError(f"{args.skip} is not among the columns {columns}")
+                skip = first_skip(time, values[args.skip], 0.5 * _vdd(), entry)
+                if skip is None:
+                    raise MeasureError(f"no skipped event after entry at {entry:g} s")
+                print(f"{args.signal}_reg_min_v = {extremes(time, signal, skip)[0]:.5f}")
         elif args.command == "pump":
             return pump_figures(args)
         elif args.command == "supply":

@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
 
-.PHONY: all system figures tables sim test signoff trip-vref0 clean
+.PHONY: all system figures tables sim test signoff trip-vref0 crossings clean
 
 # Whole circuit at one corner, then its plots
 all: figures
@@ -39,6 +39,13 @@ signoff:
 # R4 check outside CI: VREF through 0 ohm against the 1 kohm of the trip row
 trip-vref0:
 	signoff sim $(CONFIG) trip_vref0 --corner slow
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI
+CROSSINGS := ss_hv_cold,ff_lv_hot,ss_rc_fast,ff_rc_slow
+crossings:
+	signoff sim benches/crossings/crossings.toml row wmargin trip openloop wake \
+	    --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
 
-.PHONY: all system figures tables sim test signoff trip-vref0 clean
+.PHONY: all system figures tables sim test signoff trip-vref0 trip200 clean
 
 # Whole circuit at one corner, then its plots
 all: figures
@@ -39,6 +39,15 @@ signoff:
 # R4 check outside CI: VREF through 0 ohm against the 1 kohm of the trip row
 trip-vref0:
 	signoff sim $(CONFIG) trip_vref0 --corner slow
+
+# Trip spread on 200 samples at slow, outside CI. A failed run leaves the row
+# without a value, so the statistics are read from the runs whatever signoff
+# returns.
+TRIP200 := build/signoff/trip200
+
+trip200:
+	-signoff sim $(CONFIG) trip --corner slow --samples 200 -j 2 --out $(TRIP200)
+	$(PYTHON) -m lilvpp.tripstats $(TRIP200)
 
 clean:
 	rm -rf build

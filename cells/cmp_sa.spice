@@ -10,19 +10,32 @@
 Xcref VREF VSS cap_cmim w=54.72u l=54.72u    $ 4.5 pF, equal to the divider tap so kickback is common
 
 * ------------------------------------------------------------------------------
+* Gate isolation
+* ------------------------------------------------------------------------------
+* The input gates sit behind 1.16 kohm each. On the hold capacitors' ports the
+* kit model puts 55 mohm in series with the plate, and a near-balanced decision
+* on that stiff node stopped runs with a time step too small. The pair is
+* symmetric, so the kickback stays common.
+Xrgf  VFB  gf   VSS rppd w=0.5u l=2u b=0
+Xrgr  VREF gr   VSS rppd w=0.5u l=2u b=0
+
+* ------------------------------------------------------------------------------
 * Tail and input pair
 * ------------------------------------------------------------------------------
-Xtail tail CK   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=2 as=0.68p  ad=0.38p  ps=4.68u  pd=2.38u  $ tail under 0.1 V 0.3 ns after CK, slow
-Xinf  df   VFB  tail VSS sg13_lv_nmos w=12u  l=0.6u  ng=6 as=2.9p   ad=2.28p  ps=20.1u  pd=14.3u  $ 7.2 um2, 2.1 mV sigma pair offset
-Xinr  dr   VREF tail VSS sg13_lv_nmos w=12u  l=0.6u  ng=6 as=2.9p   ad=2.28p  ps=20.1u  pd=14.3u  $ W/L 20 for weak inversion at 0.6 V, slow
+* The tail is a current limit, not a switch, so the pair integrates near
+* VGS = 0.42 V at slow with gm/ID about 20, against 8 at VGS = 0.6 V.
+Xtail tail CK   VSS  VSS sg13_lv_nmos w=0.7u l=1u    ng=1 as=0.238p ad=0.238p ps=2.08u  pd=2.08u   $ tail node near 0.18 V while integrating
+Xinf  df   gf   tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ 9 um2, 1.84 mV sigma pair offset
+Xinr  dr   gr   tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ W/L 16 keeps moderate inversion
 
 * ------------------------------------------------------------------------------
 * Regenerative pair
 * ------------------------------------------------------------------------------
-* L of 0.3 um slows the common-mode fall of of and or, so the input pair
-* integrates longer. Wider or shorter devices settled later at slow.
-Xlnf  of   or   df   VSS sg13_lv_nmos w=1u   l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-Xlnr  or   of   dr   VSS sg13_lv_nmos w=1u   l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* The NMOS offset reaches the input divided by about 5 at slow. The PMOS pair
+* turns on only after the decision is set, and its offset moves the trip by
+* under 0.2 mV at VPP, so it stays small to keep of and or light.
+Xlnf  of   or   df   VSS sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 0.6 um2, 5.0 mV sigma each
+Xlnr  or   of   dr   VSS sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ longer L regenerated slower at slow
 Xlpf  of   or   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 Xlpr  or   of   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 
@@ -67,6 +80,8 @@ Xon   UP   qb   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
+Cw_gf   gf   VSS 1f
+Cw_gr   gr   VSS 1f
 Cw_tail tail VSS 2f
 Cw_df   df   VSS 2f
 Cw_dr   dr   VSS 2f

@@ -60,12 +60,18 @@ Xsrn  sr   or   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
-* Each latch node is set by one device gated straight from the StrongARM and
-* cleared by one gated from the buffers, with weak keepers holding it.
-Xqp   q    or   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ overrides the keeper at slow
-Xqn   q    sf   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-Xbp   qb   of   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-Xbn   qb   sr   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+* Each latch node is set and cleared by series pairs that need both StrongARM
+* outputs apart. While of and or hang near 0.4 V in a slow decision at slow,
+* single devices set both nodes at once, and that contention stopped runs
+* with a time step too small.
+Xqp   q    or   qs   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ or low and of high
+Xqps  qs   sf   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+Xqn   q    sf   qc   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ of low and or high
+Xqns  qc   or   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+Xbp   qb   of   bs   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+Xbps  bs   sr   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+Xbn   qb   sr   bc   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+Xbns  bc   of   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 Xkqp  q    qb   VDD  VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.057p ad=0.057p ps=1.06u pd=1.06u
 Xkqn  q    qb   VSS  VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.057p ad=0.057p ps=1.06u pd=1.06u
 Xkbp  qb   q    VDD  VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.057p ad=0.057p ps=1.06u pd=1.06u

@@ -7,17 +7,10 @@
 * ------------------------------------------------------------------------------
 * Reference hold
 * ------------------------------------------------------------------------------
-Xcref VREF VSS cap_cmim w=54.72u l=54.72u    $ 4.5 pF, equal to the divider tap so kickback is common
-
-* ------------------------------------------------------------------------------
-* Gate isolation
-* ------------------------------------------------------------------------------
-* The input gates sit behind 1.16 kohm each. On the hold capacitors' ports the
-* kit model puts 55 mohm in series with the plate, and a near-balanced decision
-* on that stiff node stopped runs with a time step too small. The pair is
-* symmetric, so the kickback stays common.
-Xrgf  VFB  gf   VSS rppd w=0.5u l=2u b=0
-Xrgr  VREF gr   VSS rppd w=0.5u l=2u b=0
+* The bottom plate is on VREF and the top plate on VSS. The kit model puts
+* 55 mohm in series with the top plate, and with that node on VREF about one
+* slow mismatch run in a hundred stopped with a time step too small at VREF.
+Xcref VSS  VREF cap_cmim w=54.72u l=54.72u   $ 4.5 pF, equal to the divider tap so kickback is common
 
 * ------------------------------------------------------------------------------
 * Tail and input pair
@@ -25,8 +18,8 @@ Xrgr  VREF gr   VSS rppd w=0.5u l=2u b=0
 * The tail is a current limit, not a switch, so the pair integrates near
 * VGS = 0.42 V at slow with gm/ID about 20, against 8 at VGS = 0.6 V.
 Xtail tail CK   VSS  VSS sg13_lv_nmos w=0.7u l=1u    ng=1 as=0.238p ad=0.238p ps=2.08u  pd=2.08u   $ tail node near 0.18 V while integrating
-Xinf  df   gf   tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ 9 um2, 1.84 mV sigma pair offset
-Xinr  dr   gr   tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ W/L 16 keeps moderate inversion
+Xinf  df   VFB  tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ 9 um2, 1.84 mV sigma pair offset
+Xinr  dr   VREF tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ W/L 16 keeps moderate inversion
 
 * ------------------------------------------------------------------------------
 * Regenerative pair
@@ -60,18 +53,12 @@ Xsrn  sr   or   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
-* Each latch node is set and cleared by series pairs that need both StrongARM
-* outputs apart. While of and or hang near 0.4 V in a slow decision at slow,
-* single devices set both nodes at once, and that contention stopped runs
-* with a time step too small.
-Xqp   q    or   qs   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ or low and of high
-Xqps  qs   sf   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-Xqn   q    sf   qc   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ of low and or high
-Xqns  qc   or   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-Xbp   qb   of   bs   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-Xbps  bs   sr   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-Xbn   qb   sr   bc   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
-Xbns  bc   of   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+* Each latch node is set by one device gated straight from the StrongARM and
+* cleared by one gated from the buffers, with weak keepers holding it.
+Xqp   q    or   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ overrides the keeper at slow
+Xqn   q    sf   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+Xbp   qb   of   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+Xbn   qb   sr   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 Xkqp  q    qb   VDD  VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.057p ad=0.057p ps=1.06u pd=1.06u
 Xkqn  q    qb   VSS  VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.057p ad=0.057p ps=1.06u pd=1.06u
 Xkbp  qb   q    VDD  VDD sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.057p ad=0.057p ps=1.06u pd=1.06u
@@ -86,8 +73,6 @@ Xon   UP   qb   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cw_gf   gf   VSS 1f
-Cw_gr   gr   VSS 1f
 Cw_tail tail VSS 2f
 Cw_df   df   VSS 2f
 Cw_dr   dr   VSS 2f

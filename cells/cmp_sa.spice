@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * Reference hold
 * ------------------------------------------------------------------------------
-* The bottom plate is on VREF and the top plate on VSS. The kit model puts
-* 55 mohm in series with the top plate, and with that node on VREF about one
-* slow mismatch run in a hundred stopped with a time step too small at VREF.
+* About one slow mismatch run in a hundred stops with a time step too small at
+* VREF during a slow decision. Either plate of this capacitor on VREF, and
+* resistors before the input gates, gave the same rate.
 Xcref VSS  VREF cap_cmim w=54.72u l=54.72u   $ 4.5 pF, equal to the divider tap so kickback is common
 
 * ------------------------------------------------------------------------------

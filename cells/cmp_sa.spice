@@ -7,10 +7,17 @@
 * ------------------------------------------------------------------------------
 * Reference hold
 * ------------------------------------------------------------------------------
-* About one slow mismatch run in a hundred stops with a time step too small at
-* VREF during a slow decision. Either plate of this capacitor on VREF, and
-* resistors before the input gates, gave the same rate.
-Xcref VSS  VREF cap_cmim w=54.72u l=54.72u   $ 4.5 pF, equal to the divider tap so kickback is common
+Xcref VREF VSS cap_cmim w=54.72u l=54.72u    $ 4.5 pF, equal to the divider tap so kickback is common
+
+* ------------------------------------------------------------------------------
+* Gate isolation
+* ------------------------------------------------------------------------------
+* The input gates sit behind 1.16 kohm each, equal on both sides so the
+* kickback stays common. About one slow mismatch run in a hundred still stops
+* with a time step too small at VREF during a slow decision, with or without
+* these resistors and with either plate of the hold capacitor on VREF.
+Xrgf  VFB  gf   VSS rppd w=0.5u l=2u b=0
+Xrgr  VREF gr   VSS rppd w=0.5u l=2u b=0
 
 * ------------------------------------------------------------------------------
 * Tail and input pair
@@ -18,8 +25,8 @@ Xcref VSS  VREF cap_cmim w=54.72u l=54.72u   $ 4.5 pF, equal to the divider tap 
 * The tail is a current limit, not a switch, so the pair integrates near
 * VGS = 0.42 V at slow with gm/ID about 20, against 8 at VGS = 0.6 V.
 Xtail tail CK   VSS  VSS sg13_lv_nmos w=0.7u l=1u    ng=1 as=0.238p ad=0.238p ps=2.08u  pd=2.08u   $ tail node near 0.18 V while integrating
-Xinf  df   VFB  tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ 9 um2, 1.84 mV sigma pair offset
-Xinr  dr   VREF tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ W/L 16 keeps moderate inversion
+Xinf  df   gf   tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ 9 um2, 1.84 mV sigma pair offset
+Xinr  dr   gr   tail VSS sg13_lv_nmos w=12u  l=0.75u ng=6 as=2.88p  ad=2.28p  ps=18.9u  pd=14.3u   $ W/L 16 keeps moderate inversion
 
 * ------------------------------------------------------------------------------
 * Regenerative pair
@@ -73,6 +80,8 @@ Xon   UP   qb   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
+Cw_gf   gf   VSS 1f
+Cw_gr   gr   VSS 1f
 Cw_tail tail VSS 2f
 Cw_df   df   VSS 2f
 Cw_dr   dr   VSS 2f

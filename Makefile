@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
 
-.PHONY: all system figures tables sim test signoff trip-vref0 crossings clean
+.PHONY: all system figures tables sim test signoff trip-vref0 trip200 crossings clean
 
 # Whole circuit at one corner, then its plots
 all: figures
@@ -46,6 +46,15 @@ CROSSINGS := ss_hv_cold,ff_lv_hot,ss_rc_fast,ff_rc_slow
 crossings:
 	signoff sim benches/crossings/crossings.toml row wmargin trip openloop wake \
 	    --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+# Trip spread on 200 samples at slow, outside CI. A failed run leaves the row
+# without a value, so the statistics are read from the runs whatever signoff
+# returns.
+TRIP200 := build/signoff/trip200
+
+trip200:
+	-signoff sim $(CONFIG) trip --corner slow --samples 200 -j 2 --out $(TRIP200)
+	$(PYTHON) -m lilvpp.tripstats $(TRIP200)
 
 clean:
 	rm -rf build

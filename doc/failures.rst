@@ -43,6 +43,18 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 2.6 Time step too small near a balanced decision
    One mismatch sample stopped with "timestep too small" at VREF. A 1 Tohm shunt on every node (``rshunt``) cleared it and moved that sample's trip by under 0.1 mV. Three of fifty runs with VREF through 0 ohm still stopped this way.
 
+2.7 Tail that limits current starves the latch
+   A 0.5 um by 2 um tail cut the regenerative pair's share of the trip offset from 0.58 to 0.23 V/V at VPP, but the same tail starved the latch, and a decision took 5.9 ns at the slow corner. The tail became 0.7 um by 1 um with a 2 um by 0.3 um regenerative NMOS.
+
+2.8 Longer regenerative devices
+   Regenerative NMOS of 2 um by 1 um and PMOS of 1.5 um by 0.5 um raised the offset sensitivity to 0.89 V/V, because the longer devices have a lower threshold and a higher gm/ID, and the decision took 5.7 ns at slow with 37 % more current. Not taken.
+
+2.9 Double-tail and self-timed comparators
+   A double-tail comparator with its latch tail on the inverted clock decided in 2.6 ns but drew 6.0 uA at slow in crowbar current. With the latch tail gated from the preamplifier outputs it decided the wrong way, because the falling reset gates coupled more than their release. A tail switched on from the integrating nodes decided in 3.9 to 4.6 ns but drew 6.9 to 7.8 uA at tt. None was taken.
+
+2.10 Time step too small at VREF on a slow decision (open)
+   About one slow-corner mismatch run in a hundred stops with a time step too small at VREF while the comparator decides slowly. Gate resistors in front of the input pair, a series-pair SR latch and the VREF capacitor's bottom plate on VREF did not lower the rate, and the last of them stopped one of the row's own 50 runs, so the cell went back to the version with gate resistors.
+
 3 Pump, drivers and clock generator
 -----------------------------------
 

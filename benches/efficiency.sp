@@ -11,6 +11,7 @@ efficiency: VPP output power over all VDD power at 50 uA
 .include ../cells/cmp_sa.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
+.include ../cells/vpp_det.spice
 .include ../cells/lilvpp.spice
 
 * ==============================================================================

@@ -11,6 +11,7 @@ idle: VDD current with no load over whole refresh cycles
 .include ../cells/cmp_sa.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
+.include ../cells/vpp_det.spice
 .include ../cells/lilvpp.spice
 
 * ==============================================================================

@@ -11,6 +11,7 @@ startup: power-up from 0 V with enable high to band entry
 .include ../cells/cmp_sa.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
+.include ../cells/vpp_det.spice
 .include ../cells/lilvpp.spice
 
 * ==============================================================================
@@ -36,14 +37,22 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) v(vdd)
-* to 3.2 us after VDD settles, past the 3 us limit
 .tran 0.1n 3.5u
 
+* The run stops 0.3 us after VPP first passes 1.19 V. A run that never gets
+* there ends at 3.5 us, 3.2 us after VDD settles, and prints no settling time.
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass. rusage prints the CPU time
 * that CI reports, which batch mode prints only at its own end.
 .control
+stop when v(vpp) > 1.19
 run
+if time[length(time)-1] < 3.49u
+  let tend = time[length(time)-1] + 300n
+  delete all
+  stop when time > $&tend
+  resume
+end
 wrdata startup.txt v(vpp)
 rusage time totiter
 quit

@@ -11,20 +11,24 @@ wake: enable with VPP at VDD to band entry at 50 uA
 .include ../cells/cmp_sa.spice
 .include ../cells/lvl_shift.spice
 .include ../cells/wl_drv.spice
+.include ../cells/vpp_det.spice
 
 * ==============================================================================
 * Supplies, clock, enable and reference
 * ==============================================================================
-VDD  vdd     0 {vdd}
+* VDD rises over 100 ns with EN low and the load on, so the clamp sets VPP in
+* the transient. EN rises after the wait that the clamp needs at 50 uA.
+VDD  vdd     0 pwl(0 0 100n {vdd})
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
-RCLK clk_in  clk 1k
-VEN  en_in   0 pwl(0 0 100n 0 100.05n {vdd})
+ECLK clk_rail 0 vol='v(clk_in)*v(vdd)/{vdd}'
+RCLK clk_rail clk 1k
+VEN  en_in   0 pwl(0 0 600n 0 600.05n {vdd})
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
 RREF vref_in vref 1k
 VSEL sel_in  0 0
 RSEL sel_in  wlsel 1k
-ILOAD vpp 0 pwl(0 0 100n 0 100.1n 50u)
+ILOAD vpp 0 pwl(0 0 100n 50u)
 
 * ==============================================================================
 * Generator
@@ -39,7 +43,8 @@ VIPP  vppc vpp 0
 XRES  vpp 0 vpp_res
 XDIV  vpp vfb 0 vpp_div
 XCMP  cmpck vfb vref up vdd 0 cmp_sa
-XLSEN en enh enhb vdd vpp 0 lvl_shift
+XDET  en enk vdd vpp 0 vpp_det
+XLSEN enk enh enhb vdd vpp 0 lvl_shift
 XLSWL wlsel wlselh wlselhb vdd vpp 0 lvl_shift
 XWLD  wlselhb wl vpp 0 wl_drv
 
@@ -55,15 +60,28 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 * Analysis
 * ==============================================================================
-.save v(vpp) i(VIPP) v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go)
-.tran 0.1n 2u
+* Channel currents of the output switches, apart from the displacement
+* current that the probe VIPP also carries
+.save v(vpp) i(VIPP) @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids]
++ v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go) v(xcore.xa.gi) v(xcore.xb.gi)
+.tran 0.1n 4u
 
+* The run stops 0.6 us after VPP first passes 1.19 V, which leaves the band
+* entry, a run of skipped events and the refills after them in the record. A
+* run that never gets there ends at 4 us and prints no wake time.
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass. rusage prints the CPU time
 * that CI reports, which batch mode prints only at its own end.
 .control
+stop when time > 600n when v(vpp) > 1.19
 run
-wrdata wake.txt v(vpp) i(VIPP) v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go)
+if time[length(time)-1] < 3.99u
+  let tend = time[length(time)-1] + 600n
+  delete all
+  stop when time > $&tend
+  resume
+end
+wrdata wake.txt v(vpp) i(VIPP) @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids] v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go) v(xcore.xa.gi) v(xcore.xb.gi)
 rusage time totiter
 quit
 .endc

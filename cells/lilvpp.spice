@@ -26,7 +26,9 @@ XCMP  CMPCK VFB VREF UP VDD VSS cmp_sa
 * ------------------------------------------------------------------------------
 * Standby clamp control and wordline
 * ------------------------------------------------------------------------------
-XLSEN EN ENH ENHB VDD VPP VSS lvl_shift
+* The clamp holds VPP near VDD while EN is low or VPP is low.
+XDET  EN ENK VDD VPP VSS vpp_det
+XLSEN ENK ENH ENHB VDD VPP VSS lvl_shift
 XLSWL WLSEL WLSELH WLSELHB VDD VPP VSS lvl_shift
 XWLD  WLSELHB WL VPP VSS wl_drv
 

@@ -322,28 +322,144 @@ def test_supply_command(tmp_path, capsys, monkeypatch):
     assert "eff_pct = 60.000" in out
 
 
-def test_pump_command(tmp_path, capsys, monkeypatch):
-    # VPP ramps into the band 1 us after enable; the flying node sits 20 mV under VDD before each rise
-    step = 0.1e-9
-    time = [n * step for n in range(round(2e-6 / step) + 1)]
-    vpp = [min(1.2, 1.0 + 0.14 * max(t - 0.1e-6, 0) / 1e-6) for t in time]
-    _, current = pulses(stop=2e-6, back=0.004)
+def pump_record(step=0.1e-9, stop=2e-6):
+    """Standby at 0.98 V reached at 40 ns, enable at 0.1 us, band entry 1 us later. Branch A's channel carries
+    2 pC forward and 0.4 % of it back each half period; the probe adds 0.1 pC of gate coupling forward at
+    0.5 ns and back at 3.2 ns, which nets to zero."""
+    time = [n * step for n in range(round(stop / step) + 1)]
+    vpp = [min(0.98, 0.98 * t / 40e-9) if t < 0.1e-6 else min(1.2, 0.98 + 0.16 * (t - 0.1e-6) / 1e-6) for t in time]
+    _, channel = pulses(stop=stop, back=0.004)
+    coupling = []
+    for t in time:
+        phase = (t + 1e-13) % 10e-9
+        coupling.append(0.5e-3 if 0.5e-9 <= phase < 0.7e-9 else -0.5e-3 if 3.2e-9 <= phase < 3.4e-9 else 0.0)
+    probe = [a + b for a, b in zip(channel, coupling)]
     plate_a = [1.0 if (t % 20e-9) < 10e-9 else 0.0 for t in time]
     plate_b = [0.0 if (t % 20e-9) < 10e-9 else 1.0 for t in time]
     fly_a = [2.0 if level else 0.98 for level in plate_a]
     fly_b = [2.0 if level else 0.98 for level in plate_b]
     gate_a = [2.9 if level else 1.0 for level in plate_a]
     gate_b = [3.0 if level else 1.0 for level in plate_b]
-    write(tmp_path / "wake.txt", [time, vpp, current, fly_a, fly_b, plate_a, plate_b, gate_a, gate_b])
+    input_a = [1.0 if level else 2.2 for level in plate_a]
+    input_b = [1.0 if level else 2.25 for level in plate_b]
+    return [time, vpp, probe, channel, [0.0] * len(time), fly_a, fly_b, plate_a, plate_b, gate_a, gate_b,
+            input_a, input_b]
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_pump_command(tmp_path, capsys, monkeypatch):
+    write(tmp_path / "wake.txt", pump_record())
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
-    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u"]) == 0
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["wake_us"] == pytest.approx(1.0, abs=1e-4)
+    assert out["standby_deficit_mv"] == pytest.approx(20.0, abs=0.01)
+    assert out["standby_wait_us"] == pytest.approx(0.0196, abs=1e-4)
+    assert out["gate_peak_v"] == pytest.approx(3.0)
+    assert out["gate_in_peak_v"] == pytest.approx(2.25)
+    assert out["fly_min_v"] == pytest.approx(0.98)
+    assert out["fly_deficit_mv"] == pytest.approx(20.0)
+    # the channel alone returns 0.4 %; the probe also counts the coupling's 0.1 pC back
+    assert out["returned_pct"] == pytest.approx(0.4, rel=0.06)
+    assert out["returned_total_pct"] == pytest.approx(100 * 0.108 / 2.1, rel=0.06)
+    assert out["gate_coupling_pct"] == pytest.approx(5.0, rel=0.06)
+    assert out["gate_coupling_net_pct"] < 0.05
+    # 2 pC less 0.008 pC back each 10 ns
+    assert out["ipump_vdd_ua"] == pytest.approx(199.2, rel=0.01)
+
+
+def test_pump_command_sign_of_the_channel(tmp_path, capsys, monkeypatch):
+    columns = pump_record()
+    columns[3] = [-value for value in columns[3]]
+    write(tmp_path / "wake.txt", columns)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n"]) == 0
+    assert figures(capsys.readouterr().out)["returned_pct"] > 1000
+
+
+def test_pump_command_fails_on_missing_columns(tmp_path, monkeypatch):
+    write(tmp_path / "wake.txt", pump_record()[:9])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u"]) == 2
+
+
+# Settled level and recovery
+
+def test_settled_level_and_drift_of_a_ramp():
+    time = [n * 1e-9 for n in range(3001)]
+    signal = [1.5 - 0.004 * t / 1e-6 for t in time]
+    level, drift = measure.settled(time, signal, 0.5e-6)
+    assert level == pytest.approx(1.5 - 0.004 * 2.75, abs=1e-7)
+    assert drift == pytest.approx(-4e3, rel=1e-4)
+
+
+def test_settled_level_of_a_flat_signal_has_no_drift():
+    time = [n * 1e-9 for n in range(2001)]
+    level, drift = measure.settled(time, [1.52] * len(time), 0.5e-6)
+    assert level == pytest.approx(1.52)
+    assert abs(drift) < 1e-6
+
+
+def test_settled_window_must_fit_twice():
+    time = [n * 1e-9 for n in range(801)]
+    with pytest.raises(measure.MeasureError):
+        measure.settled(time, [1.0] * len(time), 0.5e-6)
+
+
+def test_settle_command(tmp_path, capsys):
+    time = [n * 1e-9 for n in range(3001)]
+    write(tmp_path / "openloop.txt", [time, [1.5 + 0.002 * t / 1e-6 for t in time]])
+    assert measure.main(["settle", str(tmp_path / "openloop.txt"), "--window", "0.5u", "--prefix", "vpp_open"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["vpp_open_v"] == pytest.approx(1.5055, abs=1e-4)
+    assert out["drift_mv_us"] == pytest.approx(2.0, abs=1e-3)
+    assert measure.main(["settle", str(tmp_path / "missing.txt"), "--prefix", "vpp_open"]) == 2
+
+
+def recovery_record():
+    """Regulated at 1.2 V, pulled to 0.3 V at 1 us, back at 1.2 V 1.5 us after the pull ends at 1.5 us
+    (entry at 1.14 V at 2.9 us); a second fall at 4 us recovers to 1.14 V at 5.0 us."""
+    time = [n * 1e-9 for n in range(7001)]
+    vpp = []
+    for t in time:
+        us = t * 1e6
+        if us < 1.0:
+            level = 1.2
+        elif us < 1.5:
+            level = 1.2 - 0.9 * (us - 1.0) / 0.5
+        elif us < 3.0:
+            level = 0.3 + 0.9 * (us - 1.5) / 1.5
+        elif us < 4.0:
+            level = 1.2
+        elif us < 4.5:
+            level = 1.2 - 0.2 * (us - 4.0) / 0.5
+        else:
+            level = min(1.2, 1.0 + 0.14 * (us - 4.5) / 0.5)
+        vpp.append(level)
+    return time, vpp
+
+
+def test_recover_command(tmp_path, capsys):
+    time, vpp = recovery_record()
+    write(tmp_path / "recover.txt", [time, vpp])
+    assert measure.main(["recover", str(tmp_path / "recover.txt"), "--after", "load=1.5u", "--after", "clock=4.5u"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["load_us"] == pytest.approx(1.4, abs=2e-3)
+    assert out["clock_us"] == pytest.approx(0.5, abs=2e-3)
+    assert out["vpp_lowest_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_recover_command_fails_without_entry(tmp_path, capsys):
+    time, vpp = recovery_record()
+    vpp = [min(level, 1.1) if t > 4e-6 else level for t, level in zip(time, vpp)]
+    write(tmp_path / "recover.txt", [time, vpp])
+    assert measure.main(["recover", str(tmp_path / "recover.txt"), "--after", "load=1.5u", "--after", "clock=4.5u"]) == 1
     out = capsys.readouterr().out
-    assert "wake_us = 1.0000" in out
-    assert "gate_peak_v = 3.0000" in out
-    assert "fly_min_v = 0.9800" in out
-    assert "fly_deficit_mv = 20.00" in out
-    share = float(out.split("returned_pct = ")[1].split()[0])
-    assert share == pytest.approx(0.4, rel=0.06)
+    assert "load_us = " in out and "clock_us" not in out
+    assert measure.main(["recover", str(tmp_path / "recover.txt"), "--after", "load"]) == 2
 
 
 def test_band_command_picks_the_named_column(tmp_path, capsys):

@@ -198,6 +198,24 @@ def returned_share(windows, floor=0.1):
     return max(fired), len(fired)
 
 
+def settled(time, signal, window):
+    """Average of the signal over the last window of the record, and its drift: the change from the window
+    before it to the last one, per second."""
+    stop = time[-1]
+    if not 0 < window <= (stop - time[0]) / 2:
+        raise MeasureError(f"window {window} does not fit twice into the record {time[0]} to {stop}")
+    last = average(time, signal, stop - window, stop)
+    before = average(time, signal, stop - 2 * window, stop - window)
+    return last, (last - before) / window
+
+
+def mean_over(time, signal, start, span):
+    """Average of the signal over span seconds from start."""
+    if start + span > time[-1]:
+        raise MeasureError(f"window {start} + {span} runs past the end of the record {time[-1]}")
+    return average(time, signal, start, start + span)
+
+
 def normal_quantile(p):
     """Inverse of the standard normal distribution (Acklam's rational approximation, error below 1.2e-9)."""
     if not 0 < p < 1:
@@ -263,28 +281,90 @@ def _vdd():
     return number(os.environ["SIGNOFF_VDD"])
 
 
+PUMP_COLUMNS = ["vpp", "ipump", "channel_a", "channel_b", "fa", "fb", "plate_a", "plate_b", "gate_a", "gate_b",
+                "input_a", "input_b"]
+
+
 def pump_figures(args):
-    names = ["vpp", "ipump", "fa", "fb", "plate_a", "plate_b", "gate_a", "gate_b"]
-    time, values = read_wrdata(_run_file(args.file), names)
-    vdd, start = _vdd(), number(args.start)
-    entry = band_entry(time, values["vpp"], start, 1.14, 1.26, 100e-9)
+    time, values = read_wrdata(_run_file(args.file), PUMP_COLUMNS)
+    vdd, start, settle = _vdd(), number(args.start), number(args.settle)
+    vpp = values["vpp"]
+
+    # standby level set by the clamp before enable
+    at_enable = values_before(time, vpp, [start], 0.0)
+    if not at_enable:
+        raise MeasureError(f"enable at {start:g} s is outside the record")
+    print(f"standby_deficit_mv = {1000 * (vdd - at_enable[0]):.2f}")
+    near = [moment for moment in edges(time, vpp, vdd - 0.03) if moment >= settle]
+    if near and near[0] <= start:
+        print(f"standby_wait_us = {(near[0] - settle) * 1e6:.4f}")
+
+    entry = band_entry(time, vpp, start, 1.14, 1.26, 100e-9)
     if entry is None:
-        print(f"pump: no entry into 1.14 to 1.26 V after {start:g} s; last value {values['vpp'][-1]:.4f} V")
+        print(f"pump: no entry into 1.14 to 1.26 V after {start:g} s; last value {vpp[-1]:.4f} V")
         return 1
     print(f"wake_us = {(entry - start) * 1e6:.4f}")
     print(f"gate_peak_v = {max(max(values['gate_a']), max(values['gate_b'])):.4f}")
+    print(f"gate_in_peak_v = {max(max(values['input_a']), max(values['input_b'])):.4f}")
+
     rises = {branch: [moment for moment in edges(time, values[f"plate_{branch}"], vdd / 2) if moment > start]
              for branch in "ab"}
     bounds = sorted(rises["a"] + rises["b"])
-    share, fired = returned_share(charge_split(time, values["ipump"], bounds))
+    if not bounds:
+        raise MeasureError("no plate rose after enable")
+    print(f"ipump_vdd_ua = {1e6 * mean_over(time, values['ipump'], bounds[0], number(args.early)):.2f}")
+
+    # returned charge: the switches' channel current, the probe's total beside it, and the displacement
+    # current of their gates (the difference) apart
+    channel = [a + b for a, b in zip(values["channel_a"], values["channel_b"])]
+    windows = charge_split(time, channel, bounds)
+    share, fired = returned_share(windows)
+    total, _ = returned_share(charge_split(time, values["ipump"], bounds))
     print(f"returned_pct = {100 * share:.4f}")
+    print(f"returned_total_pct = {100 * total:.4f}")
     print(f"fired_events = {fired}")
+    displacement = [whole - part for whole, part in zip(values["ipump"], channel)]
+    largest = max(forward for _, _, forward, _ in windows)
+    moved = [(forward - backward, backward) for (_, _, delivered, _), (_, _, forward, backward)
+             in zip(windows, charge_split(time, displacement, bounds)) if delivered >= 0.1 * largest]
+    print(f"gate_coupling_pct = {100 * max(backward for _, backward in moved) / largest:.4f}")
+    print(f"gate_coupling_net_pct = {100 * max(abs(net) for net, _ in moved) / largest:.4f}")
+
     before = [level for branch in "ab" for level in values_before(time, values[f"f{branch}"], rises[branch], number(args.lead))]
     if not before:
         raise MeasureError("no fired event to read the flying node before")
     print(f"fly_min_v = {min(before):.4f}")
     print(f"fly_deficit_mv = {1000 * (vdd - min(before)):.2f}")
     return 0
+
+
+def settle_figures(args):
+    time, values = read_wrdata(_run_file(args.file), [args.signal])
+    level, drift = settled(time, values[args.signal], number(args.window))
+    print(f"{args.prefix}_v = {level:.4f}")
+    print(f"drift_mv_us = {drift * 1e-3:.3f}")
+    return 0
+
+
+def recover_figures(args):
+    time, values = read_wrdata(_run_file(args.file), [args.signal])
+    signal = values[args.signal]
+    moments = []
+    for item in args.after:
+        name, _, moment = item.partition("=")
+        if not name or not moment:
+            raise MeasureError(f"--after takes NAME=TIME, not {item!r}")
+        moments.append((name, number(moment)))
+    missing = 0
+    for name, moment in moments:
+        entry = band_entry(time, signal, moment, args.low, args.high, number(args.hold))
+        if entry is None:
+            print(f"recover: no entry into {args.low} to {args.high} V after {name} at {moment:g} s")
+            missing += 1
+        else:
+            print(f"{name}_us = {(entry - moment) * 1e6:.4f}")
+    print(f"{args.signal}_lowest_v = {extremes(time, signal, min(moment for _, moment in moments))[0]:.4f}")
+    return 1 if missing else 0
 
 
 def supply_figures(args):
@@ -320,10 +400,24 @@ def main(argv=None):
     band.add_argument("--extremes", action="store_true", help="also print the lowest and highest value after entry")
     band.add_argument("--skip", default="", help="column of the comparator decision: also print the lowest value "
                       "from the first skipped event to the end, the regulated minimum")
-    pump = commands.add_parser("pump", help="wake, gate peak, returned charge and refill level of the pump")
-    pump.add_argument("file", help="wrdata of vpp, pump output current, fa, fb, plate a, plate b, gate a, gate b")
+    pump = commands.add_parser("pump", help="wake, gate peaks, returned charge, refill level and standby level")
+    pump.add_argument("file", help="wrdata of " + ", ".join(PUMP_COLUMNS))
     pump.add_argument("--start", default="0", help="enable time")
+    pump.add_argument("--settle", default="0", help="time at which VDD has settled, for the standby wait")
+    pump.add_argument("--early", default="40n", help="span after the first event over which the pump current is averaged")
     pump.add_argument("--lead", default="0.2n", help="how long before a plate rise the flying node is read")
+    settle = commands.add_parser("settle", help="level over the last window and its drift")
+    settle.add_argument("file")
+    settle.add_argument("--signal", default="vpp")
+    settle.add_argument("--window", default="0.5u")
+    settle.add_argument("--prefix", required=True, help="figure prefix, e.g. vpp_open")
+    recover = commands.add_parser("recover", help="band entry after each named moment")
+    recover.add_argument("file")
+    recover.add_argument("--signal", default="vpp")
+    recover.add_argument("--after", action="append", required=True, help="NAME=TIME, the moment the disturbance ends")
+    recover.add_argument("--low", type=float, default=1.14)
+    recover.add_argument("--high", type=float, default=1.26)
+    recover.add_argument("--hold", default="100n")
     supply = commands.add_parser("supply", help="VDD current and efficiency over whole refresh cycles")
     supply.add_argument("file", help="wrdata of vpp, VDD source current, plate a, plate b")
     supply.add_argument("--start", required=True, help="first time to count from")
@@ -361,6 +455,10 @@ def main(argv=None):
             return pump_figures(args)
         elif args.command == "supply":
             return supply_figures(args)
+        elif args.command == "settle":
+            return settle_figures(args)
+        elif args.command == "recover":
+            return recover_figures(args)
         else:
             fit = sigma_fit(read_samples(args.file))
             for name, value in fit.items():

@@ -1,0 +1,64 @@
+recover: return into the band after a clock pause and a load pulse
+* ==============================================================================
+* recover.sp                     Recovery after a clock pause and a load pulse
+* ==============================================================================
+
+.include ../cells/clk4ph.spice
+.include ../cells/pump_drv.spice
+.include ../cells/pump_core.spice
+.include ../cells/vpp_res.spice
+.include ../cells/vpp_div.spice
+.include ../cells/cmp_sa.spice
+.include ../cells/lvl_shift.spice
+.include ../cells/wl_drv.spice
+.include ../cells/vpp_det.spice
+.include ../cells/lilvpp.spice
+
+* ==============================================================================
+* Supplies, clock, enable and reference
+* ==============================================================================
+* EN stays high. CLK stops low from 0.1 to 2.6 us, long enough for the 50 uA
+* load to take VPP under VDD at every corner, and the load steps to 500 uA
+* from 5.0 to 5.5 us, which takes VPP far under VDD.
+VDD  vdd     0 {vdd}
+VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+VRUN run     0 pwl(0 1 100n 1 100.05n 0 2.6u 0 2.60005u 1)
+ECLK clk_rail 0 vol='v(clk_in)*v(run)'
+RCLK clk_rail clk 1k
+VEN  en_in   0 {vdd}
+REN  en_in   en 1k
+VREF vref_in 0 {vref}
+RREF vref_in vref 1k
+VSEL sel_in  0 0
+RSEL sel_in  wlsel 1k
+ILOAD vpp 0 pwl(0 50u 5.0u 50u 5.01u 500u 5.5u 500u 5.51u 50u)
+
+XGEN vdd 0 clk en vref wlsel wl vpp lilvpp
+XCWL wl 0 cap_cmim w=4.5u l=4.5u
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+.save v(vpp)
+.ic v(vpp)=1.20
+.tran 0.1n 9u
+
+* The run stops 0.3 us after VPP passes 1.19 V following the load pulse. A run
+* that never gets there ends at 9 us and prints no recovery time.
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass.
+.control
+stop when time > 5.6u when v(vpp) > 1.19
+run
+if time[length(time)-1] < 8.99u
+  let tend = time[length(time)-1] + 300n
+  delete all
+  stop when time > $&tend
+  resume
+end
+wrdata recover.txt v(vpp)
+rusage time totiter
+quit
+.endc
+
+.end

@@ -1,0 +1,75 @@
+timing: event order and gaps at the switch gates of branch A
+* ==============================================================================
+* timing.sp                      Event gaps at the pump's switch gates
+* ==============================================================================
+
+.include ../cells/clk4ph.spice
+.include ../cells/pump_drv.spice
+.include ../cells/pump_core.spice
+.include ../cells/vpp_res.spice
+
+* ==============================================================================
+* Supplies and inputs
+* ==============================================================================
+* Every event fires and VPP starts at 1.20 V, the regulated level.
+VDD  vdd     0 {vdd}
+VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+RCLK clk_in  clk 1k
+VEN  en_in   0 {vdd}
+REN  en_in   en 1k
+RUP  vdd     up 10k
+RENH vpp     enh 10k
+
+XCLK  clk en up cmpck pa pb oa ob ra rb ia ib ja jb vdd 0 clk4ph
+XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
++     vdd vpp 0 pump_drv
+XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vpp 0 pump_core
+XRES  vpp 0 vpp_res
+CCMP  cmpck 0 20f $ comparator clock gates
+ILOAD vpp 0 50u
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+* The event of A after the CLK rise at 82 ns, from the fall of its refill kick
+* to the next refill kick. Levels are 10 % and 90 % of each swing, and half of
+* VPP for the reset controls.
+.save v(kia) v(ria) v(dpa) v(roa) v(koa)
+.ic v(vpp)=1.20
+.tran 0.1n 110n
+
+.meas tran kick_in_fall when v(kia)=0.2  fall=1 td=75n
+.meas tran reset_in_on  when v(ria)=0.6  rise=1 td=75n
+.meas tran plate_rise   when v(dpa)=0.1  rise=1 td=75n
+.meas tran plate_top    when v(dpa)=0.8  rise=1 td=75n
+.meas tran reset_out_off when v(roa)=0.6 fall=1 td=75n
+.meas tran kick_rise    when v(koa)=0.12 rise=1 td=75n
+.meas tran kick_top     when v(koa)=1.08 rise=1 td=75n
+.meas tran kick_drop    when v(koa)=1.08 fall=1 td=85n
+.meas tran kick_fall    when v(koa)=0.12 fall=1 td=85n
+.meas tran reset_out_on when v(roa)=0.6  rise=1 td=85n
+.meas tran plate_drop   when v(dpa)=0.8  fall=1 td=85n
+.meas tran plate_fall   when v(dpa)=0.1  fall=1 td=85n
+.meas tran reset_in_off when v(ria)=0.6  fall=1 td=85n
+.meas tran kick_in_rise when v(kia)=0.2  rise=1 td=90n
+
+.meas tran gap_reset_in_ns  param='(reset_in_on - kick_in_fall)*1e9'
+.meas tran gap_plate_ns     param='(plate_rise - reset_in_on)*1e9'
+.meas tran gap_release_ns   param='(reset_out_off - plate_top)*1e9'
+.meas tran gap_kick_ns      param='(kick_rise - reset_out_off)*1e9'
+.meas tran window_ns        param='(kick_drop - kick_top)*1e9'
+.meas tran gap_reset_out_ns param='(reset_out_on - kick_fall)*1e9'
+.meas tran gap_drop_ns      param='(plate_drop - reset_out_on)*1e9'
+.meas tran gap_refill_ns    param='(reset_in_off - plate_fall)*1e9'
+.meas tran gap_kick_in_ns   param='(kick_in_rise - reset_in_off)*1e9'
+.meas tran gap_min_ns       param='min(min(min(gap_reset_in_ns, gap_plate_ns), min(gap_release_ns, gap_kick_ns)), min(min(gap_reset_out_ns, gap_drop_ns), min(gap_refill_ns, gap_kick_in_ns)))'
+
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass.
+.control
+run
+rusage time totiter
+quit
+.endc
+
+.end

@@ -7,21 +7,17 @@
 * ------------------------------------------------------------------------------
 * Gated clock
 * ------------------------------------------------------------------------------
-XG0  C0N CLK EN VDD VSS clk4ph_nand2
-XI0  C0  C0N VDD VSS clk4ph_inv
-XDC  CD  C0  VDD VSS clk4ph_delay
-XIC  CDN CD  VDD VSS clk4ph_inv
+XG0  C0N CLK EN VDD VSS clk4ph_nand2x4
+XI0  C0  C0N VDD VSS clk4ph_invx4
 
 * ------------------------------------------------------------------------------
 * Non-overlapping pair
 * ------------------------------------------------------------------------------
 * SA and SB are the event windows of branches A and B. Each NOR waits for
 * the other side's window, delayed by two elements, to fall, so the windows
-* are apart by two elements plus a NOR. The pair runs one element behind the
-* clock, so a refill kick, which ends at the clock edge itself, is down one
-* element before the window that ends it.
-XNA  SA  CDN DB2 VDD VSS clk4ph_nor2
-XNB  SB  CD  DA2 VDD VSS clk4ph_nor2
+* are apart by two elements plus a NOR.
+XNA  SA  C0N DB2 VDD VSS clk4ph_nor2
+XNB  SB  C0  DA2 VDD VSS clk4ph_nor2
 XDA1 DA1 SA  VDD VSS clk4ph_delay
 XDA2 DA2 DA1 VDD VSS clk4ph_delay
 XDB1 DB1 SB  VDD VSS clk4ph_delay
@@ -61,7 +57,7 @@ XPA  PA  GAE  PWA VDD VSS clk4ph_and2
 XRA  RA  GAE  DA1 VDD VSS clk4ph_and2
 XOA  OA  GAE  KWA VDD VSS clk4ph_and2
 XJA  JA  GARE DB1 VDD VSS clk4ph_and2
-XIA  IA  GARE KWB C0N VDD VSS clk4ph_and3
+XIA  IA  GARE KWB VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
 * Branch B phases
@@ -70,7 +66,7 @@ XPB  PB  GBE  PWB VDD VSS clk4ph_and2
 XRB  RB  GBE  DB1 VDD VSS clk4ph_and2
 XOB  OB  GBE  KWB VDD VSS clk4ph_and2
 XJB  JB  GBRE DA1 VDD VSS clk4ph_and2
-XIB  IB  GBRE KWA C0  VDD VSS clk4ph_and3
+XIB  IB  GBRE KWA VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
 * Comparator clock
@@ -97,6 +93,18 @@ XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=
 XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends clk4ph_inv
 
+.subckt clk4ph_invx4 Y A VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u $ C0 and C0N each drive about 30 fF
+XN Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
+.ends clk4ph_invx4
+
+.subckt clk4ph_nand2x4 Y A B VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+XPB Y B VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+XNA Y A M   VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+XNB M B VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+.ends clk4ph_nand2x4
+
 .subckt clk4ph_nand2 Y A B VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -115,16 +123,6 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 XG YN A B VDD VSS clk4ph_nand2
 XI Y YN VDD VSS clk4ph_inv
 .ends clk4ph_and2
-
-.subckt clk4ph_and3 Y A B C VDD VSS
-XPA YN A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPB YN B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPC YN C VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNA YN A M1  VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ three in series
-XNB M1 B M2  VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XNC M2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XI  Y  YN VDD VSS clk4ph_inv
-.ends clk4ph_and3
 
 .subckt clk4ph_or2 Y A B VDD VSS
 XG YN A B VDD VSS clk4ph_nor2

@@ -97,18 +97,19 @@ XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=
 * boost plate, four stages so the precharge is off before it rises
 XP1 A1 A  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN1 A1 A  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP2 A2 A1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN2 A2 A1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2 A2 A1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XN2 A2 A1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XP3 A3 A2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
 XN3 A3 A2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
 XP4 BS A3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.0p ps=11u pd=9u $ 0.4 ns edge into ST and K at slow
 XN4 BS A3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4p ad=1.4p ps=9u pd=9u
-XCS ST BS cap_cmim w=31.6u l=31.6u $ 1.5 pF, 10 times the 0.15 pF that K and ST carry
+XCS ST BS cap_cmim w=36.5u l=36.5u $ 2.0 pF, 13 times the 0.15 pF that K and ST carry
+XQ3 MG  A2 VDD VSS pump_drv_inv4
 
 * precharge, on only while both the phase and the boost plate are low
 XQ  PQ0 A  BS VDD VSS pump_drv_nor2
 XQ1 PQN PQ0 VDD VSS pump_drv_inv
-XQ2 PQ  PQN VDD VSS pump_drv_buf
+XQ2 PQ  PQN VDD VSS pump_drv_inv
 XMP ST  PG VDD ST sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4p ad=1.4p ps=9u pd=9u $ refills 0.2 pC a kick within 5 ns at slow
 XCG PG  PQN cap_cmim w=5.2u l=5.2u $ 40 fF, lifts PG to 0.7 VDD before the plate rises
 XPG PG  PQ ST ST  sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ PG follows ST up
@@ -116,10 +117,12 @@ XNG PG  PQ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2
 
 * output
 XMU K   VDD ST ST sg13_lv_pmos w=12u l=0.13u ng=2 as=2.0p ad=2.0p ps=16u pd=16u $ on once ST is 0.4 V above VDD
-XMD K   PQ VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 as=6.8p ad=6.0p ps=50u pd=42u $ 9 uA/um at 0.9 V, slow: K from 1.3 to 0.2 V in 0.6 ns
+* XMD turns on three gates after the phase falls and one before BS falls, which
+* costs a little of ST's charge and saves 0.5 ns of the kick's fall at slow.
+XMD K   MG VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 as=6.8p ad=6.0p ps=50u pd=42u $ 9 uA/um at 0.9 V, slow: K from 1.3 to 0.2 V in 0.6 ns
 
 * reset release held while K is up, and one delay element after it
-XKP KL  K  VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.4p ad=1.4p ps=9u pd=9u $ KL rises once K is under 0.4 V
+XKP KL  K  VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=1.4p ad=1.4p ps=11u pd=11u $ KL rises once K is under 0.4 V, 0.6 ns at slow
 XKN KL  K  VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XKD KLD KL VDD VSS pump_drv_delay
 XJI JN  J  VDD VSS pump_drv_inv
@@ -143,16 +146,16 @@ XNA Y A M   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 XNB M B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends pump_drv_nand2
 
-.subckt pump_drv_buf Y A VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.75p ad=0.4p ps=6.4u pd=3.2u $ into the 60 fF of XMD and XNG
+.subckt pump_drv_inv4 Y A VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.75p ad=0.4p ps=6.4u pd=3.2u $ into the 60 fF of XMD
 XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-.ends pump_drv_buf
+.ends pump_drv_inv4
 
-* The delay element of clk4ph, 0.6 ns at the fast corner
+* The delay element of clk4ph with a shorter resistor, 0.3 ns at the fast corner
 .subckt pump_drv_delay Y A VDD VSS
 XP  S A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
 XN  S A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
-XR  S R VSS rppd w=0.5u l=58u
+XR  S R VSS rppd w=0.5u l=26u
 XC  R VSS cap_cmim w=3u l=3u
 XPO Y R VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNO Y R VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -7,18 +7,17 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XRB VDD NB VSS rhigh w=0.5u l=550u $ 1.5 Mohm, 0.3 uA at tt
+XRB VDD NB VSS rhigh w=0.5u l=1100u $ 3.0 Mohm, 0.15 uA at tt
 XNB NB  NB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * ------------------------------------------------------------------------------
 * Comparator of VPP against VDD
 * ------------------------------------------------------------------------------
-* A common-gate pair in weak inversion. XPS is four times XPR, so NS rises
-* to VPP once VPP is above VDD less about 1.4 kT/q x ln 4 (37 mV at -40 C,
-* 60 mV at 85 C).
+* A common-gate pair in weak inversion. XPS is three times XPR, so NS rises
+* to VPP once VPP is within 39 mV (slow), 61 mV (tt) or 83 mV (fast) of VDD.
 XPR NR  NR VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XNR NR  NB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XPS NS  NR VPP VPP sg13_lv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=9u pd=9u
+XPS NS  NR VPP VPP sg13_lv_pmos w=3u l=2u ng=1 as=1.0p ad=1.0p ps=7u pd=7u
 XNS NS  NB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * ------------------------------------------------------------------------------

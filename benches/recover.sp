@@ -45,6 +45,10 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 
 * The run stops 0.3 us after VPP passes 1.19 V following the load pulse. A run
 * that never gets there ends at 9 us and prints no recovery time.
+* The figure is a band entry time, so the run uses the system bench's
+* reltol of 1e-3.
+.option reltol=1e-3
+
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass.
 .control

@@ -41,6 +41,10 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 
 * The run stops 0.3 us after VPP first passes 1.19 V. A run that never gets
 * there ends at 3.5 us, 3.2 us after VDD settles, and prints no settling time.
+* The figure is a band entry time, so the run uses the system bench's
+* reltol of 1e-3.
+.option reltol=1e-3
+
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass. rusage prints the CPU time
 * that CI reports, which batch mode prints only at its own end.

@@ -22,7 +22,7 @@ VDD  vdd     0 pwl(0 0 100n {vdd})
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 ECLK clk_rail 0 vol='v(clk_in)*v(vdd)/{vdd}'
 RCLK clk_rail clk 1k
-VEN  en_in   0 pwl(0 0 600n 0 600.05n {vdd})
+VEN  en_in   0 pwl(0 0 1u 0 1.00005u {vdd})
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
 RREF vref_in vref 1k
@@ -64,18 +64,18 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * current that the probe VIPP also carries
 .save v(vpp) i(VIPP) @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids]
 + v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go) v(xcore.xa.gi) v(xcore.xb.gi)
-.tran 0.1n 4u
+.tran 0.1n 4.4u
 
 * The run stops 0.6 us after VPP first passes 1.19 V, which leaves the band
 * entry, a run of skipped events and the refills after them in the record. A
-* run that never gets there ends at 4 us and prints no wake time.
+* run that never gets there ends at 4.4 us and prints no wake time.
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass. rusage prints the CPU time
 * that CI reports, which batch mode prints only at its own end.
 .control
-stop when time > 600n when v(vpp) > 1.19
+stop when time > 1u when v(vpp) > 1.19
 run
-if time[length(time)-1] < 3.99u
+if time[length(time)-1] < 4.39u
   let tend = time[length(time)-1] + 600n
   delete all
   stop when time > $&tend

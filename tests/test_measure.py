@@ -329,20 +329,24 @@ def pump_record(step=0.1e-9, stop=2e-6):
     time = [n * step for n in range(round(stop / step) + 1)]
     vpp = [min(0.98, 0.98 * t / 40e-9) if t < 0.1e-6 else min(1.2, 0.98 + 0.16 * (t - 0.1e-6) / 1e-6) for t in time]
     _, channel = pulses(stop=stop, back=0.004)
+    plate_a = [1.0 if (t % 20e-9) < 10e-9 else 0.0 for t in time]
+    # the model's channel current is a magnitude: each branch carries the pulses of its own half period, and
+    # its flying node sits under VPP while the current flows back
+    magnitude_a = [abs(i) if level else 0.0 for i, level in zip(channel, plate_a)]
+    magnitude_b = [0.0 if level else abs(i) for i, level in zip(channel, plate_a)]
+    fly_a = [(2.0 if i >= 0 else 0.9) if level else 0.98 for i, level in zip(channel, plate_a)]
+    fly_b = [0.98 if level else (2.0 if i >= 0 else 0.9) for i, level in zip(channel, plate_a)]
     coupling = []
     for t in time:
         phase = (t + 1e-13) % 10e-9
         coupling.append(0.5e-3 if 0.5e-9 <= phase < 0.7e-9 else -0.5e-3 if 3.2e-9 <= phase < 3.4e-9 else 0.0)
     probe = [a + b for a, b in zip(channel, coupling)]
-    plate_a = [1.0 if (t % 20e-9) < 10e-9 else 0.0 for t in time]
     plate_b = [0.0 if (t % 20e-9) < 10e-9 else 1.0 for t in time]
-    fly_a = [2.0 if level else 0.98 for level in plate_a]
-    fly_b = [2.0 if level else 0.98 for level in plate_b]
     gate_a = [2.9 if level else 1.0 for level in plate_a]
     gate_b = [3.0 if level else 1.0 for level in plate_b]
     input_a = [1.0 if level else 2.2 for level in plate_a]
     input_b = [1.0 if level else 2.25 for level in plate_b]
-    return [time, vpp, probe, channel, [0.0] * len(time), fly_a, fly_b, plate_a, plate_b, gate_a, gate_b,
+    return [time, vpp, probe, magnitude_a, magnitude_b, fly_a, fly_b, plate_a, plate_b, gate_a, gate_b,
             input_a, input_b]
 
 
@@ -372,12 +376,16 @@ def test_pump_command(tmp_path, capsys, monkeypatch):
 
 
 def test_pump_command_sign_of_the_channel(tmp_path, capsys, monkeypatch):
+    # with the flying nodes always above VPP, the back pulses count as delivery and nothing returns
     columns = pump_record()
-    columns[3] = [-value for value in columns[3]]
+    columns[5] = [2.0 if value == 0.9 else value for value in columns[5]]
+    columns[6] = [2.0 if value == 0.9 else value for value in columns[6]]
     write(tmp_path / "wake.txt", columns)
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
     assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n"]) == 0
-    assert figures(capsys.readouterr().out)["returned_pct"] > 1000
+    out = figures(capsys.readouterr().out)
+    assert out["returned_pct"] == 0
+    assert out["returned_total_pct"] == pytest.approx(100 * 0.108 / 2.1, rel=0.06)
 
 
 def test_pump_command_fails_on_missing_columns(tmp_path, monkeypatch):

@@ -315,8 +315,10 @@ def pump_figures(args):
     print(f"ipump_vdd_ua = {1e6 * mean_over(time, values['ipump'], bounds[0], number(args.early)):.2f}")
 
     # returned charge: the switches' channel current, the probe's total beside it, and the displacement
-    # current of their gates (the difference) apart
-    channel = [a + b for a, b in zip(values["channel_a"], values["channel_b"])]
+    # current of their gates (the difference) apart. The model gives the channel current as a magnitude, so
+    # its direction is taken from the switch's own drain (the flying node) against its source (VPP).
+    channel = [(a if fa >= level else -a) + (b if fb >= level else -b) for a, b, fa, fb, level in
+               zip(values["channel_a"], values["channel_b"], values["fa"], values["fb"], vpp)]
     windows = charge_split(time, channel, bounds)
     share, fired = returned_share(windows)
     total, _ = returned_share(charge_split(time, values["ipump"], bounds))

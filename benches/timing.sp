@@ -40,7 +40,7 @@ ILOAD vpp 0 50u
 
 .meas tran kick_in_fall when v(kia)=0.2  fall=1 td=75n
 .meas tran reset_in_on  when v(ria)=0.6  rise=1 td=75n
-.meas tran plate_rise   when v(dpa)=0.1  rise=1 td=75n
+.meas tran plate_rise   when v(dpa)=0.1  rise=1 td=80n
 .meas tran plate_top    when v(dpa)=0.8  rise=1 td=75n
 .meas tran reset_out_off when v(roa)=0.6 fall=1 td=75n
 .meas tran kick_rise    when v(koa)=0.12 rise=1 td=75n

@@ -15,9 +15,11 @@ XI0  C0  C0N VDD VSS clk4ph_invx4
 * ------------------------------------------------------------------------------
 * SA and SB are the event windows of branches A and B. Each NOR waits for
 * the other side's window, delayed by two elements, to fall, so the windows
-* are apart by two elements plus a NOR.
+* are apart by two elements plus a NOR. With EN low both windows are low, so
+* no event starts before the first clock edge after EN.
 XNA  SA  C0N DB2 VDD VSS clk4ph_nor2
-XNB  SB  C0  DA2 VDD VSS clk4ph_nor2
+XNB  SB  C0  DA2 ENN VDD VSS clk4ph_nor3
+XEN  ENN EN  VDD VSS clk4ph_inv
 XDA1 DA1 SA  VDD VSS clk4ph_delay
 XDA2 DA2 DA1 VDD VSS clk4ph_delay
 XDB1 DB1 SB  VDD VSS clk4ph_delay
@@ -118,6 +120,15 @@ XPB Y B M   VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd
 XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends clk4ph_nor2
+
+.subckt clk4ph_nor3 Y A B C VDD VSS
+XPA M1 A VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.3u pd=4.3u $ three in series
+XPB M2 B M1  VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.3u pd=4.3u
+XPC Y  C M2  VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.3u pd=4.3u
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends clk4ph_nor3
 
 .subckt clk4ph_and2 Y A B VDD VSS
 XG YN A B VDD VSS clk4ph_nand2

@@ -9,7 +9,13 @@ XB DPB KOB ROB KIB RIB VDD VPP VSS pump_core_branch
 * ------------------------------------------------------------------------------
 * Standby clamp
 * ------------------------------------------------------------------------------
-XMCL VPP ENH VDD VPP sg13_hv_pmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=14u pd=14u $ holds VPP at VDD while disabled, charges it at power-up
+* Two PMOS in series, each with its n-well on its own rail, so neither well
+* is forward-biased whichever of VDD and VPP is higher. The gate swings
+* between VSS and VPP, and VPP is at most 1.26 V in regulation, so lv devices
+* stay inside 1.5 V.
+XMCD CM  ENH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u $ 13 mV for the pair at 50 uA at slow, DC
+XMCP VPP ENH CM  VPP sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u
+CwCM CM VSS 5f
 .ends pump_core
 
 .subckt pump_core_branch DP KO RO KI RI VDD VPP VSS
@@ -44,7 +50,7 @@ XPRC RC  RO GO  GO  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1
 XNRC RC  RO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 * The PMOS alone is too weak to follow F down when the plate falls, and the
 * switch then returned VPP's charge. This NMOS pulls GO down to F from RO.
-XMND GO  RO F   VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4p ad=3.0p ps=25u pd=21u $ GO within 0.2 V of F through the plate fall
+XMND GO  RO F   VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=10p ad=9p ps=75u pd=63u $ 20 um left GO 1.2 V above F for 2 ns after the plate fell, tt
 
 * ------------------------------------------------------------------------------
 * Wire loads

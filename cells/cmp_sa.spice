@@ -13,9 +13,7 @@ Xcref VREF VSS cap_cmim w=54.72u l=54.72u    $ 4.5 pF, equal to the divider tap 
 * Gate isolation
 * ------------------------------------------------------------------------------
 * The input gates sit behind 1.16 kohm each, equal on both sides so the
-* kickback stays common. About one slow mismatch run in a hundred still stops
-* with a time step too small at VREF during a slow decision, with or without
-* these resistors and with either plate of the hold capacitor on VREF.
+* kickback stays common.
 Xrgf  VFB  gf   VSS rppd w=0.5u l=2u b=0
 Xrgr  VREF gr   VSS rppd w=0.5u l=2u b=0
 

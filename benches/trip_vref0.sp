@@ -45,9 +45,7 @@ Cw_up   up       0       2f
 * ------------------------------------------------------------------------------
 .save v(vpp) v(up) v(ck) v(fb) v(vref) i(Vddcmp) i(Vdiv)
 
-* A near-metastable decision stopped one mismatch sample with a time step
-* too small at VREF. A 1 Tohm shunt on every node clears it and moves the
-* trip by less than 0.1 mV.
+* 1 Tohm on every node, as in the sign-off options
 .option rshunt=1e12
 .tran 5n 3.2u
 

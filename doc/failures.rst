@@ -41,7 +41,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    A ``.tran`` step of 20 ps forced 20 ps steps, and one mismatch sample took 185 s. With a 5 ns step the clock edges set the time step.
 
 2.6 Time step too small near a balanced decision
-   About one slow mismatch run in a hundred stopped with "timestep too small" at VREF during a slow decision, and neither a 1 Tohm shunt on every node (``rshunt``), gate resistors, a series-pair SR latch nor either plate of the VREF capacitor on VREF changed the rate. VREF was not the cause: it is the first node of the deck that no source holds, and with the sources listed last the same run named VPP. While both latch outputs sat near 0.4 V, the time step grew to 0.6 ns, close to the latch's regeneration time of 0.6 ns, so each step tripled the difference of the outputs. The next, longer trial step met the point where Gear integration of that growing mode is singular, Newton diverged (the rppd models warned of more than 1e10 V on their gates), and smaller steps did not recover, down to 6e-21 s; more Newton iterations (``itl4=50``) did not help either. The truncation check had let the step grow because the default ``chgtol`` of 1e-14 C exceeds every charge on the latch nodes, which carry 0.1 to 1 fC. With ``chgtol=1e-16`` in the sign-off options the same decision takes steps of at most 0.35 ns, and both stopped runs finish with the trip that a 50 ps step limit gives, within 4 uV. The trip bench takes three times as long.
+   About one slow mismatch run in a hundred stopped with "timestep too small" at VREF during a slow decision, and neither a 1 Tohm shunt on every node (``rshunt``), gate resistors, a series-pair SR latch nor either plate of the VREF capacitor on VREF changed the rate. VREF was not the cause: it is the first node of the deck that no source holds, and with the sources listed last the same run named VPP. While both latch outputs sat near 0.4 V, the time step grew to 0.6 ns, close to the latch's regeneration time of 0.6 ns, so each step tripled the difference of the outputs. The next, longer trial step met the point where Gear integration of that growing mode is singular, Newton diverged (the rppd models warned of more than 1e10 V on their gates), and smaller steps did not recover, down to 6e-21 s; more Newton iterations (``itl4=50``) did not help either. The truncation check had let the step grow because the default ``chgtol`` of 1e-14 C exceeds every charge on the latch nodes, which carry 0.1 to 1 fC. With ``chgtol=1e-16`` in the sign-off options the same decision takes steps of at most 0.35 ns, and both stopped runs finish with the trip that a 50 ps step limit gives, within 4 uV. The trip bench takes three times as long, and the wake bench at tt 11.8 min against 4.9 min.
 
 3 Pump, drivers and clock generator
 -----------------------------------

@@ -45,10 +45,14 @@ Cw_up   up       0       2f
 * ------------------------------------------------------------------------------
 .save v(vpp) v(up) v(ck) v(fb) v(vref) i(Vddcmp) i(Vdiv)
 
-* A near-metastable decision stopped one mismatch sample with a time step
-* too small at VREF. A 1 Tohm shunt on every node clears it and moves the
-* trip by less than 0.1 mV.
+* 1 Tohm on every node, as in the sign-off options
 .option rshunt=1e12
+
+* The default chgtol of 10 fC hides the femtocoulomb charges of the latch from
+* the truncation check, so a slow decision took steps near its regeneration
+* time and Newton diverged. Set here and not for every bench, because it made
+* the wake bench 2.4 times slower.
+.option chgtol=1e-16
 .tran 5n 3.2u
 
 * trip and its decision time

@@ -44,7 +44,7 @@ trip-vref0:
 # outside CI
 CROSSINGS := ss_hv_cold,ff_lv_hot,ss_rc_fast,ff_rc_slow
 crossings:
-	signoff sim benches/crossings/crossings.toml row wmargin trip openloop wake \
+	signoff sim benches/crossings/crossings.toml row wmargin trip timing startup \
 	    --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # Trip spread on 200 samples at slow, outside CI. A failed run leaves the row

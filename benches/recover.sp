@@ -17,16 +17,17 @@ recover: return into the band after a clock pause and a load pulse
 * ==============================================================================
 * Supplies, clock, enable and reference
 * ==============================================================================
-* EN stays high. CLK stops low from 0.1 to 2.6 us, long enough for the 50 uA
-* load to take VPP under VDD at every corner, and the load steps to 500 uA
-* from 5.0 to 5.5 us, which takes VPP far under VDD.
-VDD  vdd     0 {vdd}
+* EN stays high. VDD rises from 0.1 to 0.3 us with CLK stopped low until
+* 2.6 us, so VPP sits where the 50 uA load and the VPP-low detector leave it
+* without a clock, and the load steps to 500 uA from 5.0 to 5.5 us, which
+* takes VPP far under VDD. Starting from 0 V also avoids an operating point
+* with VPP above VDD, which did not converge at sf.
+VDD  vdd     0 pwl(0 0 100n 0 300n {vdd})
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 VRUN run     0 pwl(0 1 100n 1 100.05n 0 2.6u 0 2.60005u 1)
 ECLK clk_rail 0 vol='v(clk_in)*v(run)'
 RCLK clk_rail clk 1k
-VEN  en_in   0 {vdd}
-REN  en_in   en 1k
+REN  vdd     en 1k
 VREF vref_in 0 {vref}
 RREF vref_in vref 1k
 VSEL sel_in  0 0
@@ -40,7 +41,6 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp)
-.ic v(vpp)=1.20
 .tran 0.1n 9u
 
 * The run stops 0.3 us after VPP passes 1.19 V following the load pulse. A run

@@ -80,3 +80,67 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Hold the clamp on until VPP is near VDD, with a start-up comparator that has a divider and reference of its own, and a clamp wide enough to carry the load at the slow corner. A version that shared the regulation divider and VREF met start-up at every corner but moved the trip, and was taken out (Design failures, section 5.2).
      - startup bench at every corner; trip bench unchanged
      - Open. The committed design enters the band at 1.1 V only, in 1.065 us (fast) and 2.167 us (fs); at tt, slow and sf VPP stays at 0.35 to 0.45 V (``.ci/run`` on commit b705722). The shared-divider version entered the band in 0.41 to 2.23 us over the five corners (``.ci/run`` on commit eca275f).
+
+2 Review of the first cut
+-------------------------
+
+The first cut was measured at every corner on its own benches and on altered copies of them, and its netlists were read by a reviewer with no part in the design. The findings R11 to R18 and what was done about them are listed in the following table. Figures are from the schematic unless they say extracted, and each names its run. The change of plan that these findings led to, and its own review, are in *Architecture changes*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - R11
+     - The open-loop bench averaged VPP 1.4 to 1.5 us after a start at VDD, while the pump takes several microseconds to settle. Run for 5 us at slow it reached 1.4018 V, not the 1.2535 V reported.
+     - Wrong figure for open_loop
+     - The bench starts VPP at 1.50 V, runs 2.5 us, and prints the level over its last 0.5 us with the drift beside it.
+     - openloop bench at slow (row open_loop)
+     - Met with little margin: 1.4214 V, drift -3.97 mV/us, against 1.40 V (``signoff sim`` on commit dfe0ffd). The 1.50 V that keeps 0.10 V for extraction is not reached (open_loop_margin in the pending list).
+   * - R12
+     - The input-switch gate reached only 2VDD at wake, so the flying node was refilled 468 mV short of VDD at slow.
+     - Blocks wake margin and open_loop
+     - Bootstrapped 2VDD kick of the input gate supplied from VDD, with a PMOS precharge of its storage capacitor (*Architecture changes*, section 1.1).
+     - wake bench: input-gate peak and flying-node level before each fired event
+     - Input-gate peak 2.35 V (sf) to 2.81 V (fs), 2.39 V at slow against 2.03 V needed. The worst fired event is the first of each branch after EN, whose flying node was never refilled (0.52 to 0.68 V short). Leaving those out, the flying node is within 25.5 to 27.0 mV of VDD at tt, fast and sf but 43.0 mV short at fs and 65.5 mV at slow (``signoff sim`` on commit dfe0ffd). Open (refill_level).
+   * - R13
+     - 18.7 to 27.9 % of each event's charge returned from VPP.
+     - Blocks vpp_low margin
+     - The wake bench splits the returned charge into conduction through the output switches' channels and coupling through their gate capacitance. The output-gate pull-down to the flying node was widened to 60 um.
+     - wake bench, returned_pct at every corner
+     - Open. Channel conduction returns 8.4 % (fast) to 41.3 % (slow) of the delivered charge, 16.9 % at tt; gate coupling adds 1.1 to 2.0 % that nets to under 0.5 % (``signoff sim`` on commit dfe0ffd). After a kick the output gate stays about 0.5 V above the flying node, because its reset PMOS has a slow gate and the pull-down is cut off near VPP, so the plate fall leaves the gate 1.1 V above the flying node for about 2 ns.
+   * - R14
+     - Below about 0.7 V the VPP-supplied drivers cannot drive the switches, so the pump never restarted after power-up with EN high, a load pulse or a stopped clock.
+     - Blocks startup
+     - vpp_det, a PMOS current comparator of VPP against VDD with its own 3 Mohm bias, holds the clamp on while VPP is 39 to 83 mV under VDD (slow to fast) with EN high. It draws 0.47 uA from VDD and 0.33 uA from VPP at tt.
+     - startup bench at every corner; recover bench (clock pause of 2.5 us, then 500 uA for 0.5 us) with goals of 3 us
+     - Start-up met at every corner: 0.095 us (fast) to 0.692 us (slow). Recovery 0.087 to 0.521 us after the clock pause and 0.067 to 0.522 us after the load pulse at tt, slow, fast and fs; the sf run did not converge in its operating point (``signoff sim`` on commit dfe0ffd). The recover bench now starts from a VDD ramp (see recover_sf in the pending list).
+   * - R15
+     - Trip sigma 7.8 mV on 200 samples at slow, about 1 mV of margin, and 2 of 200 runs stopped with a time step too small.
+     - Blocks trip_spread margin
+     - Current-limiting tail (0.7 um by 1 um) for gm/ID near 20 in the input pair, input pair 12 um by 0.75 um, regenerative NMOS 2 um by 0.3 um. The trip decks set chgtol to 0.1 fC (Design failures, section 2.6).
+     - trip bench, 50 samples at slow (row trip_spread); ``make trip200`` outside CI
+     - TRIP200_RESULT
+   * - R16
+     - clk4ph was a line of starved delay taps, which took 4.8 ns of each 10 ns half at slow.
+     - Blocks open_loop margin
+     - Two cross-coupled NOR gates with two RC delay elements (rppd and cap_cmim, 2.4 times slower at slow than at fast) in each feedback path, phases nested one element apart, per-branch gating kept.
+     - timing bench at every corner, goals of 0.5 ns for the smallest gap and 4 ns for the transfer window
+     - Smallest gap 0.5005 ns at fast and 0.581 ns at fs; transfer window 7.30 ns at fast but 3.84 ns at slow against 4 ns, and the input-gate reset comes on about 0.1 ns before the plate rises at slow (``signoff sim`` on commit dfe0ffd). Open (timing_slow).
+   * - R17
+     - system.vpp_min_v is the band-entry level itself.
+     - Minor
+     - The system bench also prints the lowest VPP from the first skipped event to the end (vpp_reg_min_v).
+     - system bench at every corner
+     - 1.17964 V at tt (``signoff sim`` on commit dfe0ffd); the other corners are in the CI run.
+   * - R18
+     - The 10 um clamp held VPP at 0.678 V at slow with a 24 kohm load, and its n-well was forward-biased whenever VPP was under VDD.
+     - Blocks wake from standby and startup
+     - Two sg13_lv PMOS of 30 um in series, each with its n-well on its own rail. The wake bench ramps VDD with EN low and the load on, and enables at 1 us.
+     - wake bench, standby deficit and wait
+     - VPP is 6.5 mV (fast) to 12.6 mV (slow) under VDD when EN rises, and reaches 30 mV of VDD 0.09 to 0.33 us after VDD settles (``signoff sim`` on commit dfe0ffd).

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG  := signoff/lilvpp.toml
 CORNER  ?= tt
 BENCH   ?= system
@@ -10,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
 
-.PHONY: all system figures tables sim test signoff trip-vref0 clean
+.PHONY: all system figures tables sim test signoff trip-vref0 layout clean
 
 # Whole circuit at one corner, then its plots
 all: figures
@@ -24,6 +25,11 @@ figures: system
 # gm/ID and inverter delay tables
 tables:
 	$(PYTHON) -m lilvpp.tables --out doc/tables
+
+# Drawn pump and its picture
+layout:
+	$(PYTHON_EXE) layout/pump.py build/gds/pump.gds
+	$(PYTHON_EXE) layout/pump.py --picture build/gds/pump.gds doc/figures/pump_layout.png
 
 # One bench at one corner while designing
 sim:

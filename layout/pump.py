@@ -1,0 +1,436 @@
+# ==============================================================================
+# pump.py                     Layout of the pump, drivers and core
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import gdstk
+
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KLAYOUT), str(KLAYOUT / "pycell4klayout-api/source/python")]
+import klayout.db as kdb
+sys.modules["pya"] = kdb
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# ------------------------------------------------------------------------------
+# Device sizes, as in cells/pump_drv.spice and cells/pump_core.spice
+# ------------------------------------------------------------------------------
+# name: (PCell, w, l, fingers, drain, gate, source)
+
+SIZES = {
+    "plate": {
+        "P1": ("pmos",   1.6,  0.13, 1,  "Y1", "A",  "VDD"),
+        "N1": ("nmos",   0.8,  0.13, 1,  "Y1", "A",  "VSS"),
+        "P2": ("pmos",   6,    0.13, 2,  "Y2", "Y1", "VDD"),
+        "N2": ("nmos",   3,    0.13, 2,  "Y2", "Y1", "VSS"),
+        "P3": ("pmos",   24,   0.13, 8,  "Y3", "Y2", "VDD"),
+        "N3": ("nmos",   12,   0.13, 4,  "Y3", "Y2", "VSS"),
+        "P4": ("pmos",   88,   0.13, 22, "Y",  "Y3", "VDD"),
+        "N4": ("nmos",   12,   0.13, 4,  "Y",  "Y3", "VSS"),
+    },
+    "shift": {
+        "PI": ("pmos",   0.6,  0.13, 1,  "AN", "A",  "VDD"),
+        "NI": ("nmos",   0.3,  0.13, 1,  "AN", "A",  "VSS"),
+        "N1": ("nmos",   1,    0.13, 1,  "YN", "A",  "VSS"),
+        "N2": ("nmos",   1,    0.13, 1,  "Y",  "AN", "VSS"),
+        "P1": ("pmos",   0.3,  0.2,  1,  "YN", "Y",  "VPP"),
+        "P2": ("pmos",   0.3,  0.2,  1,  "Y",  "YN", "VPP"),
+    },
+    "kick": {
+        "P1": ("pmos",   4,    0.13, 2,  "Y1", "A",  "VPP"),
+        "N1": ("nmos",   2,    0.13, 1,  "Y1", "A",  "VSS"),
+        "P2": ("pmos",   16,   0.13, 4,  "Y",  "Y1", "VPP"),
+        "N2": ("nmos",   8,    0.13, 2,  "Y",  "Y1", "VSS"),
+    },
+    "inv": {
+        "P":  ("pmos",   0.6,  0.13, 1,  "Y",  "A",  "VPP"),
+        "N":  ("nmos",   0.3,  0.13, 1,  "Y",  "A",  "VSS"),
+    },
+    "core": {
+        "MI":  ("nmosHV", 30,  0.6,  6,  "VDD", "GI",  "F"),
+        "MRI": ("pmosHV", 2,   0.6,  1,  "VDD", "RCI", "GI"),
+        "PRI": ("pmosHV", 0.5, 1,    1,  "RCI", "RI",  "GI"),
+        "NRI": ("nmosHV", 2,   0.45, 1,  "RCI", "RI",  "VSS"),
+        "MO":  ("nmosHV", 40,  0.6,  8,  "F",   "GO",  "VPP"),
+        "MRO": ("pmosHV", 6,   0.6,  2,  "F",   "RC",  "GO"),
+        "PRC": ("pmosHV", 0.5, 1,    1,  "RC",  "RO",  "GO"),
+        "NRC": ("nmosHV", 2,   0.45, 1,  "RC",  "RO",  "VSS"),
+        "MND": ("nmosHV", 20,  0.45, 4,  "GO",  "RO",  "F"),
+    },
+    "clamp": {
+        "MCL": ("pmosHV", 10,  0.45, 2,  "VPP", "ENH", "VDD"),
+    },
+}
+
+# MIM side (um), top plate first
+CAPS = {
+    "CF":  (51.64, "F",  "DP"),
+    "CBI": (17,    "GI", "KI"),
+    "CBO": (21,    "GO", "KO"),
+}
+
+# Stages of one branch: instance, subcircuit, pin map
+STAGES = {
+    "DRV": ("plate", {"A": "P", "Y": "DP"}),
+    "LO":  ("shift", {"A": "O", "Y": "LO", "YN": "LON", "AN": "LOA"}),
+    "KO":  ("kick",  {"A": "LO", "Y": "KO", "Y1": "KO1"}),
+    "LI":  ("shift", {"A": "I", "Y": "LI", "YN": "LIN", "AN": "LIA"}),
+    "KI":  ("kick",  {"A": "LI", "Y": "KI", "Y1": "KI1"}),
+    "LR":  ("shift", {"A": "R", "Y": "LR", "YN": "LRN", "AN": "LRA"}),
+    "BR":  ("inv",   {"A": "LR", "Y": "RO"}),
+    "LJ":  ("shift", {"A": "J", "Y": "LJ", "YN": "LJN", "AN": "LJA"}),
+    "BJ":  ("inv",   {"A": "LJ", "Y": "RI"}),
+    "X":   ("core",  {}),
+}
+DRV_NETS = {"Y1": "DY1", "Y2": "DY2", "Y3": "DY3"}
+
+# Row of one branch, left to right: groups of one well or substrate
+ROW = [
+    ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
+    ("VDD",  ["DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap", "LO.PI", "LI.PI", "LR.PI", "LJ.PI"]),
+    ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap", "LI.NI", "LI.N1", "LI.N2",
+              "KI.N1", "KI.N2", "tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "LJ.NI", "LJ.N1", "LJ.N2",
+              "BJ.N", "tap"]),
+    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap", "LI.P1", "LI.P2", "KI.P1", "KI.P2", "ntap",
+              "LR.P1", "LR.P2", "BR.P", "LJ.P1", "LJ.P2", "BJ.P"]),
+    ("sub",  ["tap", "X.NRI", "X.NRC", "tap", "ring:X.MND", "ring:X.MI", "ring:X.MO"]),
+    ("GI",   ["X.MRI", "X.PRI", "ntap"]),
+    ("GO",   ["X.MRO", "X.PRC", "ntap"]),
+]
+GLOBAL = ["VSS", "VDD", "VPP", "ENH"]
+INPUTS = ["P", "O", "I", "R", "J"]
+WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "DP": 1.2, "F": 1.2}
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {4: (50, 25)}
+CUT = {1: (0.19, 0.22), 2: (0.19, 0.22), 3: (0.19, 0.22), 4: (0.19, 0.22), 5: (0.42, 0.42)}
+
+GAP = 1.3            # active to active within a group
+GROUP_GAP = 4.5      # between wells of different nets
+STUB = 0.26          # Metal3 and Metal5 risers
+TRACK = 0.3
+TRACK_SPACE = 0.5
+RING_MARGIN = 1.7
+WELL_MARGIN = 1.3    # NWell past an ntap1, so its nBuLay lies inside the one the deck derives
+CHANNEL = 9.0        # first track above the active row
+
+# ------------------------------------------------------------------------------
+# Kit cells
+# ------------------------------------------------------------------------------
+
+kit = kdb.Layout()
+kit.dbu = 0.001
+library = gdstk.Library("pump", unit=1e-6, precision=1e-9)
+pcells = {}
+
+
+def pcell(name, **params):
+    """The kit's PCell as a gdstk cell, made once for each set of values."""
+    key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+    key = key.replace(".", "p")
+    if key in pcells:
+        return pcells[key]
+    made = kit.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    cell = gdstk.Cell(key)
+    for index in kit.layer_indexes():
+        info = kit.get_info(index)
+        shapes = made.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if not shape.is_text():
+                polygon = shape.polygon.transformed(shapes.trans())
+                points = [(p.x * 1e-3, p.y * 1e-3) for p in polygon.each_point_hull()]
+                cell.add(gdstk.Polygon(points, info.layer, info.datatype))
+            shapes.next()
+    library.add(cell)
+    pcells[key] = cell
+    return cell
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, level, x0, y0, x1, y1, margin=0.05):
+    """As many vias of one level as fit in a rectangle."""
+    size, space = CUT[level]
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    nx = max(1, int((x1 - x0 - 2 * margin + space) // (size + space)))
+    ny = max(1, int((y1 - y0 - 2 * margin + space) // (size + space)))
+    sx = (x0 + x1 - nx * size - (nx - 1) * space) / 2
+    sy = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = sx + i * (size + space), sy + j * (size + space)
+            box(cell, VIA[level], x, y, x + size, y + size)
+
+
+def via_stack(cell, x, y, bottom, top, pad=0.4):
+    """Via stack at one point, with pads on the metals between."""
+    for level in range(bottom, top):
+        cuts(cell, level, x - 0.095, y - 0.095, x + 0.095, y + 0.095, margin=0)
+        if level > bottom:
+            box(cell, METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+def mos(cell, x, model, w, l, fingers):
+    """Places a MOS at x with gate, source and drain brought to Metal2.
+
+    Returns the device's right edge and its gate, source and drain points.
+    """
+    ref = pcell(model, w=f"{w}u", l=f"{l}u", ng=fingers)
+    cell.add(gdstk.Reference(ref, (x, 0)))
+    finger = w / fingers
+    pitch = 0.38 + l
+    strips = [x + 0.15 + i * pitch for i in range(fingers + 1)]
+    right = x + fingers * pitch + 0.3
+    upper = finger + 0.275
+    lower = -0.40
+
+    # gate strap and contact
+    gate_x = x - 0.45
+    box(cell, GATPOLY, x - 0.60, finger + 0.07, strips[-1] - 0.15 - 0.04, finger + 0.45)
+    box(cell, CONT, gate_x - 0.08, upper - 0.08, gate_x + 0.08, upper + 0.08)
+    box(cell, METAL[1], gate_x - 0.15, upper - 0.155, gate_x + 0.15, upper + 0.155)
+    via_stack(cell, gate_x, upper, 1, 3)
+
+    # sources below, drains above
+    for index, strip in enumerate(strips):
+        y = lower if index % 2 == 0 else upper
+        box(cell, METAL[1], strip - 0.08, 0.0 if y < 0 else finger, strip + 0.08, y)
+        box(cell, METAL[1], strip - 0.105, y - 0.145, strip + 0.105, y + 0.145)
+        cuts(cell, 1, strip - 0.095, y - 0.095, strip + 0.095, y + 0.095, margin=0)
+    for first, y in ((0, lower), (1, upper)):
+        box(cell, METAL[2], strips[first] - 0.2, y - 0.2, strips[-1 - (fingers + first) % 2] + 0.2, y + 0.2)
+    for point in ((strips[0], lower), (strips[1], upper)):
+        cuts(cell, 2, point[0] - 0.095, point[1] - 0.095, point[0] + 0.095, point[1] + 0.095, margin=0)
+
+    return right, (gate_x, upper), (strips[0], lower), (strips[1], upper), finger
+
+
+def tie(cell, x, model):
+    """Substrate (ptap1) or well (ntap1) tie at x; returns right edge and point."""
+    side = 0.78 if model == "ptap1" else 1.0
+    cell.add(gdstk.Reference(pcell(model, w=f"{side}u", l=f"{side}u"), (x, 0)))
+    via_stack(cell, x + side / 2, side / 2, 1, 3)
+    return x + side, (x + side / 2, side / 2)
+
+
+def ring(cell, x0, y0, x1, y1):
+    """Guard ring of four ptap1 bars around a box; returns its riser point."""
+    bar = 0.78
+    for (ax, ay, width, length) in ((x0 - bar, y0 - bar, x1 - x0 + 2 * bar, bar),
+                                    (x0 - bar, y1, x1 - x0 + 2 * bar, bar),
+                                    (x0 - bar, y0, bar, y1 - y0),
+                                    (x1, y0, bar, y1 - y0)):
+        cell.add(gdstk.Reference(pcell("ptap1", w=f"{width:.2f}u", l=f"{length:.2f}u"), (ax, ay)))
+    half = bar / 2
+    inner = half - 0.25
+    box(cell, METAL[1], x0 - half - 0.25, y0 - half - 0.25, x1 + half + 0.25, y0 - inner)
+    box(cell, METAL[1], x0 - half - 0.25, y1 + inner, x1 + half + 0.25, y1 + half + 0.25)
+    box(cell, METAL[1], x0 - half - 0.25, y0 - half, x0 - inner, y1 + half)
+    box(cell, METAL[1], x1 + inner, y0 - half, x1 + half + 0.25, y1 + half)
+    point = (x0 - half, y1 - 0.6)
+    via_stack(cell, *point, 1, 3)
+    return point
+
+
+# ------------------------------------------------------------------------------
+# Branch
+# ------------------------------------------------------------------------------
+
+def device_nets(name):
+    stage, device = name.split(".")
+    subcircuit, pins = STAGES[stage]
+    model, w, l, fingers, drain, gate, source = SIZES[subcircuit][device]
+    local = dict(DRV_NETS) if stage == "DRV" else {}
+    local.update(pins)
+    net = lambda pin: local.get(pin, pin)
+    return model, w, l, fingers, net(drain), net(gate), net(source)
+
+
+def draw_row(cell, row, x=0.0):
+    """Places a row of groups; returns the risers (x, y, net) and the right edge."""
+    risers = []
+    for well, items in row:
+        start = x
+        top = 0.0
+        for item in items:
+            if item == "tap":
+                x, point = tie(cell, x, "ptap1")
+                risers.append((*point, "VSS"))
+            elif item == "ntap":
+                x, point = tie(cell, x + 0.5, "ntap1")
+                risers.append((*point, well))
+            else:
+                guarded = item.startswith("ring:")
+                name = item.removeprefix("ring:")
+                model, w, l, fingers, drain, gate, source = device_nets(name)
+                if guarded:
+                    x += RING_MARGIN + 0.78
+                left = x
+                x, g, s, d, finger = mos(cell, x, model, w, l, fingers)
+                risers += [(*g, gate), (*s, source), (*d, drain)]
+                top = max(top, finger)
+                if model == "nmosHV":
+                    box(cell, TGO, left - 0.9, -0.9, x + 0.45, finger + 0.8)
+                if guarded:
+                    point = ring(cell, left - RING_MARGIN, -1.5, x + 1.0, finger + 1.2)
+                    risers.append((*point, "VSS"))
+                    x += 1.0 + 0.78
+            x += GAP
+        if well != "sub":
+            margin = 0.62 if well in ("GI", "GO") else 0.31
+            box(cell, NWELL, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
+            if well in ("GI", "GO"):
+                box(cell, TGO, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
+        x += GROUP_GAP - GAP
+    return risers, x
+
+
+def track_heights(nets):
+    heights, y = {}, CHANNEL
+    for net in nets:
+        width = WIDE.get(net, TRACK)
+        heights[net] = y + width / 2
+        y += width + TRACK_SPACE
+    return heights, y
+
+
+def draw_risers(cell, risers, heights):
+    for x, y, net in risers:
+        top = heights[net]
+        box(cell, METAL[3], x - STUB / 2, y - 0.145, x + STUB / 2, top + 0.145)
+        cuts(cell, 3, x - 0.095, top - 0.095, x + 0.095, top + 0.095, margin=0)
+
+
+def draw_tracks(cell, risers, heights, skip=()):
+    spans = {}
+    for x, _, net in risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        if net in skip:
+            continue
+        half = WIDE.get(net, TRACK) / 2
+        box(cell, METAL[4], low - 0.7, heights[net] - half, high + 0.7, heights[net] + half)
+    return spans
+
+
+def draw_caps(cell, x, y, heights):
+    """MIM capacitors above the channel; returns their risers on Metal5."""
+    risers = []
+    for name, (side, top_net, bottom_net) in CAPS.items():
+        cell.add(gdstk.Reference(pcell("cmim", w=f"{side}u", l=f"{side}u"), (x + 0.6, y + 0.6)))
+        plate_x = x + 0.6 + side / 2
+
+        # bottom plate down to its track
+        width = 1.2 if bottom_net in WIDE else 0.6
+        bottom_x = plate_x + 2.5
+        box(cell, METAL[5], bottom_x - width / 2, heights[bottom_net] - 0.7, bottom_x + width / 2, y + 0.2)
+        cuts(cell, 4, bottom_x - width / 2, heights[bottom_net] - WIDE.get(bottom_net, TRACK) / 2,
+             bottom_x + width / 2, heights[bottom_net] + WIDE.get(bottom_net, TRACK) / 2, margin=0.06)
+        risers.append((bottom_x, bottom_net))
+
+        # top plate out past the bottom plate, then down
+        top_x = plate_x - 2.5
+        island = y - 1.8
+        box(cell, METAL[6], top_x - 0.9, island - 0.8, top_x + 0.9, y + 2.0)
+        box(cell, METAL[5], top_x - 0.6, island - 0.6, top_x + 0.6, island + 0.6)
+        cuts(cell, 5, top_x - 0.21, island - 0.21, top_x + 0.21, island + 0.21, margin=0)
+        width = 1.2 if top_net in WIDE else 0.6
+        box(cell, METAL[5], top_x - width / 2, heights[top_net] - 0.7, top_x + width / 2, island)
+        cuts(cell, 4, top_x - width / 2, heights[top_net] - WIDE.get(top_net, TRACK) / 2,
+             top_x + width / 2, heights[top_net] + WIDE.get(top_net, TRACK) / 2, margin=0.06)
+        risers.append((top_x, top_net))
+        x += side + 1.2 + 3.0
+    return risers
+
+
+def branch_nets():
+    nets = list(GLOBAL) + INPUTS
+    for _, items in ROW:
+        for item in items:
+            if "." in item:
+                for net in device_nets(item.removeprefix("ring:"))[4:]:
+                    if net not in nets:
+                        nets.append(net)
+    for _, top_net, bottom_net in CAPS.values():
+        for net in (top_net, bottom_net):
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+def build():
+    heights, channel_top = track_heights(branch_nets())
+    branch = gdstk.Cell("pump_branch")
+    risers, width = draw_row(branch, ROW)
+    draw_risers(branch, risers, heights)
+    cap_risers = draw_caps(branch, 0.0, channel_top + 3.0, heights)
+    spans = draw_tracks(branch, risers + [(x, 0, net) for x, net in cap_risers], heights, skip=GLOBAL)
+    library.add(branch)
+
+    # clamp between the mirrored branches
+    pump = gdstk.Cell("pump")
+    center = gdstk.Cell("pump_clamp")
+    model, w, l, fingers, drain, gate, source = SIZES["clamp"]["MCL"]
+    right, g, s, d, finger = mos(center, 0.0, model, w, l, fingers)
+    right, n = tie(center, right + 1.3, "ntap1")
+    box(center, NWELL, -0.9, -WELL_MARGIN, right + WELL_MARGIN, finger + 0.82)
+    box(center, TGO, -0.9, -WELL_MARGIN, right + WELL_MARGIN, finger + 0.82)
+    clamp_risers = [(*g, gate), (*s, source), (*d, drain), (*n, "VPP")]
+    draw_risers(center, clamp_risers, heights)
+    draw_tracks(center, clamp_risers, heights, skip=GLOBAL[:3])
+    library.add(center)
+
+    middle = width + right / 2 + 1.0
+    pump.add(gdstk.Reference(branch, (0, 0)))
+    pump.add(gdstk.Reference(center, (width + 1.0, 0)))
+    pump.add(gdstk.Reference(branch, (2 * middle, 0), rotation=3.141592653589793, x_reflection=True))
+
+    # supplies across both branches
+    for net in GLOBAL[:3]:
+        low, high = spans[net]
+        half = WIDE[net] / 2
+        box(pump, METAL[4], low - 0.3, heights[net] - half, 2 * middle - low + 0.3, heights[net] + half)
+
+    # port labels
+    for net in GLOBAL[:3]:
+        pump.add(gdstk.Label(net, (spans[net][0], heights[net]), layer=TEXT[4][0], texttype=TEXT[4][1]))
+    pump.add(gdstk.Label("ENH", (width + 1.0 + g[0], heights["ENH"]), layer=TEXT[4][0], texttype=TEXT[4][1]))
+    for net in INPUTS:
+        low = spans[net][0]
+        for side, x in (("A", low), ("B", 2 * middle - low)):
+            pump.add(gdstk.Label(net + side, (x, heights[net]), layer=TEXT[4][0], texttype=TEXT[4][1]))
+    library.add(pump)
+    return library
+
+
+if __name__ == "__main__":
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pump.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(out)

@@ -64,12 +64,13 @@ SIZES = {
     },
 }
 
-# MIM side (um), top plate first
+# MIM side (um), top plate first; the boost capacitors sit over the core
 CAPS = {
     "CF":  (51.64, "F",  "DP"),
     "CBI": (17,    "GI", "KI"),
     "CBO": (21,    "GO", "KO"),
 }
+CAP_SPACE = 3.0
 
 # Stages of one branch: instance, subcircuit, pin map
 STAGES = {
@@ -362,7 +363,7 @@ def draw_caps(cell, x, y, heights):
         cuts(cell, 4, top_x - width / 2, heights[top_net] - WIDE.get(top_net, TRACK) / 2,
              top_x + width / 2, heights[top_net] + WIDE.get(top_net, TRACK) / 2, margin=0.06)
         risers.append((top_x, top_net))
-        x += side + 1.2 + 3.0
+        x += side + 1.2 + CAP_SPACE
     return risers
 
 
@@ -390,7 +391,8 @@ def build():
     branch = gdstk.Cell("pump_branch")
     risers, width = draw_row(branch, ROW)
     draw_risers(branch, risers, heights)
-    cap_risers = draw_caps(branch, 0.0, channel_top + 3.0, heights)
+    caps_width = sum(side + 1.2 + CAP_SPACE for side, _, _ in CAPS.values())
+    cap_risers = draw_caps(branch, width - GROUP_GAP - caps_width, channel_top + 3.0, heights)
     spans = draw_tracks(branch, risers + [(x, 0, net) for x, net in cap_risers], heights, skip=GLOBAL)
     library.add(branch)
 
@@ -430,7 +432,21 @@ def build():
     return library
 
 
+def picture(gds, png, width=1400, height=560):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(str(KLAYOUT.parent / "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+
+
 if __name__ == "__main__":
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pump.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(out)
+    if sys.argv[1:2] == ["--picture"]:
+        picture(*sys.argv[2:4])
+    else:
+        out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pump.gds")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        build().write_gds(out)

@@ -64,28 +64,28 @@ SIZES = {
     },
 }
 
-# MIM side (um), top plate first; the boost capacitors sit over the core
+# MIM side (um), top plate, bottom plate
 CAPS = {
-    "CF":  (51.64, "F",  "DP"),
-    "CBI": (17,    "GI", "KI"),
-    "CBO": (21,    "GO", "KO"),
+    "core": {
+        "CF":  (51.64, "F",  "DP"),
+        "CBI": (17,    "GI", "KI"),
+        "CBO": (21,    "GO", "KO"),
+    },
 }
-CAP_SPACE = 3.0
 
-# Stages of one branch: instance, subcircuit, pin map
+# Stages of one branch: subcircuit and the nets on its ports
 STAGES = {
     "DRV": ("plate", {"A": "P", "Y": "DP"}),
-    "LO":  ("shift", {"A": "O", "Y": "LO", "YN": "LON", "AN": "LOA"}),
-    "KO":  ("kick",  {"A": "LO", "Y": "KO", "Y1": "KO1"}),
-    "LI":  ("shift", {"A": "I", "Y": "LI", "YN": "LIN", "AN": "LIA"}),
-    "KI":  ("kick",  {"A": "LI", "Y": "KI", "Y1": "KI1"}),
-    "LR":  ("shift", {"A": "R", "Y": "LR", "YN": "LRN", "AN": "LRA"}),
+    "LO":  ("shift", {"A": "O", "Y": "LO"}),
+    "KO":  ("kick",  {"A": "LO", "Y": "KO"}),
+    "LI":  ("shift", {"A": "I", "Y": "LI"}),
+    "KI":  ("kick",  {"A": "LI", "Y": "KI"}),
+    "LR":  ("shift", {"A": "R", "Y": "LR"}),
     "BR":  ("inv",   {"A": "LR", "Y": "RO"}),
-    "LJ":  ("shift", {"A": "J", "Y": "LJ", "YN": "LJN", "AN": "LJA"}),
+    "LJ":  ("shift", {"A": "J", "Y": "LJ"}),
     "BJ":  ("inv",   {"A": "LJ", "Y": "RI"}),
-    "X":   ("core",  {}),
+    "X":   ("core",  {"DP": "DP", "KO": "KO", "KI": "KI", "RO": "RO", "RI": "RI"}),
 }
-DRV_NETS = {"Y1": "DY1", "Y2": "DY2", "Y3": "DY3"}
 
 # Row of one branch, left to right: groups of one well or substrate
 ROW = [
@@ -97,12 +97,18 @@ ROW = [
     ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap", "LI.P1", "LI.P2", "KI.P1", "KI.P2", "ntap",
               "LR.P1", "LR.P2", "BR.P", "LJ.P1", "LJ.P2", "BJ.P"]),
     ("sub",  ["tap", "X.NRI", "X.NRC", "tap", "ring:X.MND", "ring:X.MI", "ring:X.MO"]),
-    ("GI",   ["X.MRI", "X.PRI", "ntap"]),
-    ("GO",   ["X.MRO", "X.PRC", "ntap"]),
+    ("X.GI", ["X.MRI", "X.PRI", "ntap"]),
+    ("X.GO", ["X.MRO", "X.PRC", "ntap"]),
 ]
+HV_WELLS = ("X.GI", "X.GO")
+
+# Capacitors over the channel, left to right; the boost capacitors end up over the core
+CAP_ROW = ["X.CF", "X.CBI", "X.CBO"]
+CAP_SPACE = 3.0
+
 GLOBAL = ["VSS", "VDD", "VPP", "ENH"]
 INPUTS = ["P", "O", "I", "R", "J"]
-WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "DP": 1.2, "F": 1.2}
+WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "DP": 1.2, "X.F": 1.2}
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -259,14 +265,23 @@ def ring(cell, x0, y0, x1, y1):
 # Branch
 # ------------------------------------------------------------------------------
 
+def net_of(stage, pin):
+    ports = STAGES[stage][1]
+    if pin in ports:
+        return ports[pin]
+    return pin if pin in GLOBAL else f"{stage}.{pin}"
+
+
 def device_nets(name):
     stage, device = name.split(".")
-    subcircuit, pins = STAGES[stage]
-    model, w, l, fingers, drain, gate, source = SIZES[subcircuit][device]
-    local = dict(DRV_NETS) if stage == "DRV" else {}
-    local.update(pins)
-    net = lambda pin: local.get(pin, pin)
-    return model, w, l, fingers, net(drain), net(gate), net(source)
+    model, w, l, fingers, drain, gate, source = SIZES[STAGES[stage][0]][device]
+    return model, w, l, fingers, net_of(stage, drain), net_of(stage, gate), net_of(stage, source)
+
+
+def cap_nets(name):
+    stage, device = name.split(".")
+    side, top, bottom = CAPS[STAGES[stage][0]][device]
+    return side, net_of(stage, top), net_of(stage, bottom)
 
 
 def draw_row(cell, row, x=0.0):
@@ -300,9 +315,9 @@ def draw_row(cell, row, x=0.0):
                     x += 1.0 + 0.78
             x += GAP
         if well != "sub":
-            margin = 0.62 if well in ("GI", "GO") else 0.31
+            margin = 0.62 if well in HV_WELLS else 0.31
             box(cell, NWELL, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
-            if well in ("GI", "GO"):
+            if well in HV_WELLS:
                 box(cell, TGO, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
         x += GROUP_GAP - GAP
     return risers, x
@@ -340,7 +355,8 @@ def draw_tracks(cell, risers, heights, skip=()):
 def draw_caps(cell, x, y, heights):
     """MIM capacitors above the channel; returns their risers on Metal5."""
     risers = []
-    for name, (side, top_net, bottom_net) in CAPS.items():
+    for name in CAP_ROW:
+        side, top_net, bottom_net = cap_nets(name)
         cell.add(gdstk.Reference(pcell("cmim", w=f"{side}u", l=f"{side}u"), (x + 0.6, y + 0.6)))
         plate_x = x + 0.6 + side / 2
 
@@ -375,8 +391,8 @@ def branch_nets():
                 for net in device_nets(item.removeprefix("ring:"))[4:]:
                     if net not in nets:
                         nets.append(net)
-    for _, top_net, bottom_net in CAPS.values():
-        for net in (top_net, bottom_net):
+    for name in CAP_ROW:
+        for net in cap_nets(name)[1:]:
             if net not in nets:
                 nets.append(net)
     return nets
@@ -391,7 +407,7 @@ def build():
     branch = gdstk.Cell("pump_branch")
     risers, width = draw_row(branch, ROW)
     draw_risers(branch, risers, heights)
-    caps_width = sum(side + 1.2 + CAP_SPACE for side, _, _ in CAPS.values())
+    caps_width = sum(cap_nets(name)[0] + 1.2 + CAP_SPACE for name in CAP_ROW)
     cap_risers = draw_caps(branch, width - GROUP_GAP - caps_width, channel_top + 3.0, heights)
     spans = draw_tracks(branch, risers + [(x, 0, net) for x, net in cap_risers], heights, skip=GLOBAL)
     library.add(branch)

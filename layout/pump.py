@@ -120,7 +120,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = {4: (50, 25)}
 CUT = {1: (0.19, 0.22), 2: (0.19, 0.22), 3: (0.19, 0.22), 4: (0.19, 0.22), 5: (0.42, 0.42)}
 
-GAP = 1.3            # active to active within a group
+GAP = 1.0            # active to active within a group
 GROUP_GAP = 4.5      # between wells of different nets
 STUB = 0.26          # Metal3 and Metal5 risers
 TRACK = 0.3
@@ -290,6 +290,7 @@ def draw_row(cell, row, x=0.0):
     for well, items in row:
         start = x
         top = 0.0
+        thick = []
         for item in items:
             if item == "tap":
                 x, point = tie(cell, x, "ptap1")
@@ -303,17 +304,26 @@ def draw_row(cell, row, x=0.0):
                 model, w, l, fingers, drain, gate, source = device_nets(name)
                 if guarded:
                     x += RING_MARGIN + 0.78
+                elif model.endswith("HV"):
+                    x += 0.4
                 left = x
                 x, g, s, d, finger = mos(cell, x, model, w, l, fingers)
                 risers += [(*g, gate), (*s, source), (*d, drain)]
                 top = max(top, finger)
                 if model == "nmosHV":
-                    box(cell, TGO, left - 0.9, -0.9, x + 0.45, finger + 0.8)
+                    thick.append((left - 0.9, -0.9, x + 0.45, finger + 0.8))
                 if guarded:
                     point = ring(cell, left - RING_MARGIN, -1.5, x + 1.0, finger + 1.2)
                     risers.append((*point, "VSS"))
                     x += 1.0 + 0.78
+
+            # one ThickGateOx over neighbours closer than TGO.e
+            if thick and (item == "tap" or x - GAP > thick[-1][2] + 0.86):
+                box(cell, TGO, thick[0][0], min(t[1] for t in thick), thick[-1][2], max(t[3] for t in thick))
+                thick = []
             x += GAP
+        if thick:
+            box(cell, TGO, thick[0][0], min(t[1] for t in thick), thick[-1][2], max(t[3] for t in thick))
         if well != "sub":
             margin = 0.62 if well in HV_WELLS else 0.31
             box(cell, NWELL, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)

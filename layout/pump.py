@@ -87,18 +87,24 @@ STAGES = {
     "X":   ("core",  {"DP": "DP", "KO": "KO", "KI": "KI", "RO": "RO", "RI": "RI"}),
 }
 
-# Row of one branch, left to right: groups of one well or substrate
+# Row of one branch, left to right: groups of one well or substrate. Each level
+# shifter and its kick or reset stage sit between their own VDD and VPP wells,
+# because their weak VPP keepers lose the pump when their nets cross the row.
 ROW = [
     ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
-    ("VDD",  ["DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap", "LO.PI", "LI.PI", "LR.PI", "LJ.PI"]),
-    ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap", "LI.NI", "LI.N1", "LI.N2",
-              "KI.N1", "KI.N2", "tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "LJ.NI", "LJ.N1", "LJ.N2",
-              "BJ.N", "tap"]),
-    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap", "LI.P1", "LI.P2", "KI.P1", "KI.P2", "ntap",
-              "LR.P1", "LR.P2", "BR.P", "LJ.P1", "LJ.P2", "BJ.P"]),
-    ("sub",  ["tap", "X.NRI", "X.NRC", "tap", "ring:X.MND", "ring:X.MI", "ring:X.MO"]),
-    ("X.GI", ["X.MRI", "X.PRI", "ntap"]),
-    ("X.GO", ["X.MRO", "X.PRC", "ntap"]),
+    ("VDD",  ["DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap", "LO.PI"]),
+    ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap"]),
+    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap", "KI.P2", "KI.P1", "LI.P2", "LI.P1"]),
+    ("sub",  ["tap", "KI.N2", "KI.N1", "LI.N2", "LI.N1", "LI.NI", "tap"]),
+    ("VDD",  ["LI.PI", "ntap", "LR.PI"]),
+    ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap"]),
+    ("VPP",  ["LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2", "LJ.P1"]),
+    ("sub",  ["tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
+    ("VDD",  ["LJ.PI", "ntap"]),
+    ("sub",  ["tap", "ring:X.MND", "ring:X.MI", "ring:X.MO", "tap"]),
+    ("X.GI", ["ntap", "X.MRI", "X.PRI"]),
+    ("sub",  ["tap", "X.NRI", "X.NRC", "tap"]),
+    ("X.GO", ["X.PRC", "X.MRO", "ntap"]),
 ]
 HV_WELLS = ("X.GI", "X.GO")
 
@@ -121,10 +127,12 @@ TEXT = {4: (50, 25)}
 CUT = {1: (0.19, 0.22), 2: (0.19, 0.22), 3: (0.19, 0.22), 4: (0.19, 0.22), 5: (0.42, 0.42)}
 
 GAP = 1.0            # active to active within a group
-GROUP_GAP = 4.5      # between wells of different nets
+GROUP_GAP = 4.5      # between two wells, or next to thick oxide
+SUB_GAP = 2.5        # between a thin-oxide well and substrate
 STUB = 0.26          # Metal3 and Metal5 risers
 TRACK = 0.3
 TRACK_SPACE = 0.5
+TRACK_REUSE = 1.8    # riser to riser along one row
 RING_MARGIN = 1.7
 WELL_MARGIN = 1.3    # NWell past an ntap1, so its nBuLay lies inside the one the deck derives
 CHANNEL = 9.0        # first track above the active row
@@ -287,7 +295,13 @@ def cap_nets(name):
 def draw_row(cell, row, x=0.0):
     """Places a row of groups; returns the risers (x, y, net) and the right edge."""
     risers = []
+    previous = None
     for well, items in row:
+        if previous:
+            wells = (previous != "sub") + (well != "sub")
+            oxide = previous in HV_WELLS or well in HV_WELLS or any(i.startswith("ring:") for i in items)
+            x += (GROUP_GAP if wells == 2 or oxide else SUB_GAP) - GAP
+        previous = well
         start = x
         top = 0.0
         thick = []
@@ -329,15 +343,32 @@ def draw_row(cell, row, x=0.0):
             box(cell, NWELL, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
             if well in HV_WELLS:
                 box(cell, TGO, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
-        x += GROUP_GAP - GAP
-    return risers, x
+    return risers, x - GAP + GROUP_GAP
 
 
-def track_heights(nets):
+def track_heights(risers):
+    """Channel rows: local nets packed from the bottom, then wide nets, then supplies."""
+    spans = {}
+    for x, _, net in risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    rows = []
+    for net in sorted(spans, key=lambda net: spans[net][0]):
+        if net in GLOBAL or net in WIDE:
+            continue
+        for row in rows:
+            if spans[row[-1]][1] + TRACK_REUSE <= spans[net][0]:
+                row.append(net)
+                break
+        else:
+            rows.append([net])
+    rows += [[net] for net in WIDE if net not in GLOBAL] + [[net] for net in GLOBAL]
+
     heights, y = {}, CHANNEL
-    for net in nets:
-        width = WIDE.get(net, TRACK)
-        heights[net] = y + width / 2
+    for row in rows:
+        width = max(WIDE.get(net, TRACK) for net in row)
+        for net in row:
+            heights[net] = y + width / 2
         y += width + TRACK_SPACE
     return heights, y
 
@@ -362,24 +393,27 @@ def draw_tracks(cell, risers, heights, skip=()):
     return spans
 
 
-def draw_caps(cell, x, y, heights):
-    """MIM capacitors above the channel; returns their risers on Metal5."""
-    risers = []
+def cap_places(x):
+    """Origin, plate centre and riser columns of each capacitor, left to right."""
     for name in CAP_ROW:
         side, top_net, bottom_net = cap_nets(name)
-        cell.add(gdstk.Reference(pcell("cmim", w=f"{side}u", l=f"{side}u"), (x + 0.6, y + 0.6)))
         plate_x = x + 0.6 + side / 2
+        yield x, side, (plate_x - 2.5, top_net), (plate_x + 2.5, bottom_net)
+        x += side + 1.2 + CAP_SPACE
+
+
+def draw_caps(cell, x, y, heights):
+    """MIM capacitors above the channel, each plate brought down on Metal5."""
+    for origin, side, (top_x, top_net), (bottom_x, bottom_net) in cap_places(x):
+        cell.add(gdstk.Reference(pcell("cmim", w=f"{side}u", l=f"{side}u"), (origin + 0.6, y + 0.6)))
 
         # bottom plate down to its track
         width = 1.2 if bottom_net in WIDE else 0.6
-        bottom_x = plate_x + 2.5
         box(cell, METAL[5], bottom_x - width / 2, heights[bottom_net] - 0.7, bottom_x + width / 2, y + 0.2)
         cuts(cell, 4, bottom_x - width / 2, heights[bottom_net] - WIDE.get(bottom_net, TRACK) / 2,
              bottom_x + width / 2, heights[bottom_net] + WIDE.get(bottom_net, TRACK) / 2, margin=0.06)
-        risers.append((bottom_x, bottom_net))
 
         # top plate out past the bottom plate, then down
-        top_x = plate_x - 2.5
         island = y - 1.8
         box(cell, METAL[6], top_x - 0.9, island - 0.8, top_x + 0.9, y + 2.0)
         box(cell, METAL[5], top_x - 0.6, island - 0.6, top_x + 0.6, island + 0.6)
@@ -388,24 +422,6 @@ def draw_caps(cell, x, y, heights):
         box(cell, METAL[5], top_x - width / 2, heights[top_net] - 0.7, top_x + width / 2, island)
         cuts(cell, 4, top_x - width / 2, heights[top_net] - WIDE.get(top_net, TRACK) / 2,
              top_x + width / 2, heights[top_net] + WIDE.get(top_net, TRACK) / 2, margin=0.06)
-        risers.append((top_x, top_net))
-        x += side + 1.2 + CAP_SPACE
-    return risers
-
-
-def branch_nets():
-    nets = list(GLOBAL) + INPUTS
-    for _, items in ROW:
-        for item in items:
-            if "." in item:
-                for net in device_nets(item.removeprefix("ring:"))[4:]:
-                    if net not in nets:
-                        nets.append(net)
-    for name in CAP_ROW:
-        for net in cap_nets(name)[1:]:
-            if net not in nets:
-                nets.append(net)
-    return nets
 
 
 # ------------------------------------------------------------------------------
@@ -413,13 +429,15 @@ def branch_nets():
 # ------------------------------------------------------------------------------
 
 def build():
-    heights, channel_top = track_heights(branch_nets())
     branch = gdstk.Cell("pump_branch")
     risers, width = draw_row(branch, ROW)
-    draw_risers(branch, risers, heights)
     caps_width = sum(cap_nets(name)[0] + 1.2 + CAP_SPACE for name in CAP_ROW)
-    cap_risers = draw_caps(branch, width - GROUP_GAP - caps_width, channel_top + 3.0, heights)
-    spans = draw_tracks(branch, risers + [(x, 0, net) for x, net in cap_risers], heights, skip=GLOBAL)
+    caps_x = width - GROUP_GAP - caps_width
+    cap_risers = [(x, 0, net) for _, _, *plates in cap_places(caps_x) for x, net in plates]
+    heights, channel_top = track_heights(risers + cap_risers + [(0, 0, "ENH")])
+    draw_risers(branch, risers, heights)
+    draw_caps(branch, caps_x, channel_top + 3.0, heights)
+    spans = draw_tracks(branch, risers + cap_risers, heights, skip=GLOBAL)
     library.add(branch)
 
     # clamp between the mirrored branches

@@ -85,6 +85,7 @@ STAGES = {
     "LJ":  ("shift", {"A": "J", "Y": "LJ"}),
     "BJ":  ("inv",   {"A": "LJ", "Y": "RI"}),
     "X":   ("core",  {"DP": "DP", "KO": "KO", "KI": "KI", "RO": "RO", "RI": "RI"}),
+    "C":   ("clamp", {}),
 }
 
 # Row of one branch, left to right: groups of one well or substrate. Each level
@@ -106,7 +107,11 @@ ROW = [
     ("sub",  ["tap", "X.NRI", "X.NRC", "tap"]),
     ("X.GO", ["X.PRC", "X.MRO", "ntap"]),
 ]
-HV_WELLS = ("X.GI", "X.GO")
+
+# Between the mirrored branches
+CENTER_ROW = [
+    ("VPP",  ["C.MCL", "ntap"]),
+]
 
 # Capacitors over the channel, left to right; the boost capacitors end up over the core
 CAP_ROW = ["X.CF", "X.CBI", "X.CBO"]
@@ -131,9 +136,10 @@ GROUP_GAP = 4.5      # between two wells, or next to thick oxide
 SUB_GAP = 2.5        # between a thin-oxide well and substrate
 STUB = 0.26          # Metal3 and Metal5 risers
 TRACK = 0.3
-TRACK_SPACE = 0.5
+TRACK_SPACE = 1.0
 TRACK_REUSE = 1.8    # riser to riser along one row
 RING_MARGIN = 1.7
+BUS = -1.1           # Metal2 supply bus under a group
 WELL_MARGIN = 1.3    # NWell past an ntap1, so its nBuLay lies inside the one the deck derives
 CHANNEL = 9.0        # first track above the active row
 
@@ -207,7 +213,7 @@ def via_stack(cell, x, y, bottom, top, pad=0.4):
 # Devices
 # ------------------------------------------------------------------------------
 
-def mos(cell, x, model, w, l, fingers):
+def mos(cell, x, model, w, l, fingers, source_riser=True):
     """Places a MOS at x with gate, source and drain brought to Metal2.
 
     Returns the device's right edge and its gate, source and drain points.
@@ -236,7 +242,7 @@ def mos(cell, x, model, w, l, fingers):
         cuts(cell, 1, strip - 0.095, y - 0.095, strip + 0.095, y + 0.095, margin=0)
     for first, y in ((0, lower), (1, upper)):
         box(cell, METAL[2], strips[first] - 0.2, y - 0.2, strips[-1 - (fingers + first) % 2] + 0.2, y + 0.2)
-    for point in ((strips[0], lower), (strips[1], upper)):
+    for point in ((strips[0], lower), (strips[1], upper))[0 if source_riser else 1:]:
         cuts(cell, 2, point[0] - 0.095, point[1] - 0.095, point[0] + 0.095, point[1] + 0.095, margin=0)
 
     return right, (gate_x, upper), (strips[0], lower), (strips[1], upper), finger
@@ -292,6 +298,10 @@ def cap_nets(name):
     return side, net_of(stage, top), net_of(stage, bottom)
 
 
+def thick(items):
+    return any(device_nets(item.removeprefix("ring:"))[0].endswith("HV") for item in items if "." in item)
+
+
 def draw_row(cell, row, x=0.0):
     """Places a row of groups; returns the risers (x, y, net) and the right edge."""
     risers = []
@@ -299,19 +309,21 @@ def draw_row(cell, row, x=0.0):
     for well, items in row:
         if previous:
             wells = (previous != "sub") + (well != "sub")
-            oxide = previous in HV_WELLS or well in HV_WELLS or any(i.startswith("ring:") for i in items)
+            oxide = thick(previous_items) or thick(items)
             x += (GROUP_GAP if wells == 2 or oxide else SUB_GAP) - GAP
-        previous = well
+        previous, previous_items = well, items
         start = x
         top = 0.0
-        thick = []
+        oxide = []
+        rail = "VSS" if well == "sub" else well if well in GLOBAL else None
+        bus = []
         for item in items:
-            if item == "tap":
-                x, point = tie(cell, x, "ptap1")
-                risers.append((*point, "VSS"))
-            elif item == "ntap":
-                x, point = tie(cell, x + 0.5, "ntap1")
-                risers.append((*point, well))
+            if item in ("tap", "ntap"):
+                x, point = tie(cell, x + (item == "ntap") * 0.5, "ptap1" if item == "tap" else "ntap1")
+                risers.append((*point, "VSS" if item == "tap" else well))
+                if rail:
+                    box(cell, METAL[2], point[0] - 0.2, BUS - 0.2, point[0] + 0.2, point[1])
+                    bus.append(point[0])
             else:
                 guarded = item.startswith("ring:")
                 name = item.removeprefix("ring:")
@@ -321,33 +333,40 @@ def draw_row(cell, row, x=0.0):
                 elif model.endswith("HV"):
                     x += 0.4
                 left = x
-                x, g, s, d, finger = mos(cell, x, model, w, l, fingers)
-                risers += [(*g, gate), (*s, source), (*d, drain)]
+                x, g, s, d, finger = mos(cell, x, model, w, l, fingers, source != rail)
+                risers += [(*g, gate), (*d, drain)]
+                if source == rail:
+                    box(cell, METAL[2], s[0] - 0.2, BUS - 0.2, s[0] + 0.2, s[1])
+                    bus.append(s[0])
+                else:
+                    risers.append((*s, source))
                 top = max(top, finger)
                 if model == "nmosHV":
-                    thick.append((left - 0.9, -0.9, x + 0.45, finger + 0.8))
+                    oxide.append((left - 0.9, -0.9, x + 0.45, finger + 0.8))
                 if guarded:
                     point = ring(cell, left - RING_MARGIN, -1.5, x + 1.0, finger + 1.2)
                     risers.append((*point, "VSS"))
                     x += 1.0 + 0.78
 
             # one ThickGateOx over neighbours closer than TGO.e
-            if thick and (item == "tap" or x - GAP > thick[-1][2] + 0.86):
-                box(cell, TGO, thick[0][0], min(t[1] for t in thick), thick[-1][2], max(t[3] for t in thick))
-                thick = []
+            if oxide and (item == "tap" or x - GAP > oxide[-1][2] + 0.86):
+                box(cell, TGO, oxide[0][0], min(t[1] for t in oxide), oxide[-1][2], max(t[3] for t in oxide))
+                oxide = []
             x += GAP
-        if thick:
-            box(cell, TGO, thick[0][0], min(t[1] for t in thick), thick[-1][2], max(t[3] for t in thick))
+        if oxide:
+            box(cell, TGO, oxide[0][0], min(t[1] for t in oxide), oxide[-1][2], max(t[3] for t in oxide))
+        if bus:
+            box(cell, METAL[2], min(bus) - 0.2, BUS - 0.2, max(bus) + 0.2, BUS + 0.2)
         if well != "sub":
-            margin = 0.62 if well in HV_WELLS else 0.31
+            margin = 0.62 if thick(items) else 0.31
             box(cell, NWELL, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
-            if well in HV_WELLS:
+            if thick(items):
                 box(cell, TGO, start - 0.9, -WELL_MARGIN, x - GAP + WELL_MARGIN, top + margin + 0.2)
     return risers, x - GAP + GROUP_GAP
 
 
 def track_heights(risers):
-    """Channel rows: local nets packed from the bottom, then wide nets, then supplies."""
+    """Channel rows: supplies, then local nets packed from the bottom, then wide nets."""
     spans = {}
     for x, _, net in risers:
         low, high = spans.get(net, (x, x))
@@ -362,7 +381,7 @@ def track_heights(risers):
                 break
         else:
             rows.append([net])
-    rows += [[net] for net in WIDE if net not in GLOBAL] + [[net] for net in GLOBAL]
+    rows = [[net] for net in GLOBAL] + rows + [[net] for net in WIDE if net not in GLOBAL]
 
     heights, y = {}, CHANNEL
     for row in rows:
@@ -398,7 +417,7 @@ def cap_places(x):
     for name in CAP_ROW:
         side, top_net, bottom_net = cap_nets(name)
         plate_x = x + 0.6 + side / 2
-        yield x, side, (plate_x - 2.5, top_net), (plate_x + 2.5, bottom_net)
+        yield x, side, (plate_x + side / 2 - 1.0, top_net), (plate_x - side / 2 - 0.3, bottom_net)
         x += side + 1.2 + CAP_SPACE
 
 
@@ -430,32 +449,26 @@ def draw_caps(cell, x, y, heights):
 
 def build():
     branch = gdstk.Cell("pump_branch")
+    center = gdstk.Cell("pump_center")
     risers, width = draw_row(branch, ROW)
+    center_risers, center_width = draw_row(center, CENTER_ROW)
     caps_width = sum(cap_nets(name)[0] + 1.2 + CAP_SPACE for name in CAP_ROW)
     caps_x = width - GROUP_GAP - caps_width
     cap_risers = [(x, 0, net) for _, _, *plates in cap_places(caps_x) for x, net in plates]
-    heights, channel_top = track_heights(risers + cap_risers + [(0, 0, "ENH")])
+    shifted = [(x + width, y, net) for x, y, net in center_risers]
+    heights, channel_top = track_heights(risers + cap_risers + shifted)
     draw_risers(branch, risers, heights)
     draw_caps(branch, caps_x, channel_top + 3.0, heights)
     spans = draw_tracks(branch, risers + cap_risers, heights, skip=GLOBAL)
-    library.add(branch)
+    draw_risers(center, center_risers, heights)
+    draw_tracks(center, center_risers, heights, skip=GLOBAL[:3])
+    library.add(branch, center)
 
-    # clamp between the mirrored branches
+    # branch B mirrors branch A about the middle of the center cell
     pump = gdstk.Cell("pump")
-    center = gdstk.Cell("pump_clamp")
-    model, w, l, fingers, drain, gate, source = SIZES["clamp"]["MCL"]
-    right, g, s, d, finger = mos(center, 0.0, model, w, l, fingers)
-    right, n = tie(center, right + 1.3, "ntap1")
-    box(center, NWELL, -0.9, -WELL_MARGIN, right + WELL_MARGIN, finger + 0.82)
-    box(center, TGO, -0.9, -WELL_MARGIN, right + WELL_MARGIN, finger + 0.82)
-    clamp_risers = [(*g, gate), (*s, source), (*d, drain), (*n, "VPP")]
-    draw_risers(center, clamp_risers, heights)
-    draw_tracks(center, clamp_risers, heights, skip=GLOBAL[:3])
-    library.add(center)
-
-    middle = width + right / 2 + 1.0
+    middle = width + (center_width - GROUP_GAP) / 2
     pump.add(gdstk.Reference(branch, (0, 0)))
-    pump.add(gdstk.Reference(center, (width + 1.0, 0)))
+    pump.add(gdstk.Reference(center, (width, 0)))
     pump.add(gdstk.Reference(branch, (2 * middle, 0), rotation=3.141592653589793, x_reflection=True))
 
     # supplies across both branches
@@ -465,13 +478,13 @@ def build():
         box(pump, METAL[4], low - 0.3, heights[net] - half, 2 * middle - low + 0.3, heights[net] + half)
 
     # port labels
-    for net in GLOBAL[:3]:
-        pump.add(gdstk.Label(net, (spans[net][0], heights[net]), layer=TEXT[4][0], texttype=TEXT[4][1]))
-    pump.add(gdstk.Label("ENH", (width + 1.0 + g[0], heights["ENH"]), layer=TEXT[4][0], texttype=TEXT[4][1]))
+    labels = [(net, spans[net][0]) for net in GLOBAL[:3]]
+    labels += [("ENH", x) for x, _, net in shifted if net == "ENH"][:1]
     for net in INPUTS:
-        low = spans[net][0]
-        for side, x in (("A", low), ("B", 2 * middle - low)):
-            pump.add(gdstk.Label(net + side, (x, heights[net]), layer=TEXT[4][0], texttype=TEXT[4][1]))
+        labels += [(net + "A", spans[net][0]), (net + "B", 2 * middle - spans[net][0])]
+    for name, x in labels:
+        net = name if name in heights else name[:-1]
+        pump.add(gdstk.Label(name, (x, heights[net]), layer=TEXT[4][0], texttype=TEXT[4][1]))
     library.add(pump)
     return library
 

@@ -119,7 +119,10 @@ CAP_SPACE = 3.0
 
 GLOBAL = ["VSS", "VDD", "VPP", "ENH"]
 INPUTS = ["P", "O", "I", "R", "J"]
-WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "DP": 1.2, "X.F": 1.2}
+# Supplies, then the kicked nets on rows of their own above the packed rows, away
+# from the weakly driven reset controls (RO, RI), which they would otherwise kick.
+WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "X.GI": 0.4, "X.GO": 0.4, "KI": 0.6, "KO": 0.6,
+        "X.F": 1.2, "DP": 1.2}
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -421,26 +424,26 @@ def cap_places(x):
         x += side + 1.2 + CAP_SPACE
 
 
+def drop(cell, x, net, top, heights):
+    """Metal5 riser from a capacitor plate down to its Metal4 row."""
+    width = 1.2 if WIDE.get(net, 0) >= 1.2 else 0.6
+    half = min(WIDE.get(net, TRACK), 1.2) / 2
+    box(cell, METAL[5], x - width / 2, heights[net] - half - 0.1, x + width / 2, top)
+    cuts(cell, 4, x - width / 2, heights[net] - half, x + width / 2, heights[net] + half, margin=0.06)
+
+
 def draw_caps(cell, x, y, heights):
     """MIM capacitors above the channel, each plate brought down on Metal5."""
     for origin, side, (top_x, top_net), (bottom_x, bottom_net) in cap_places(x):
         cell.add(gdstk.Reference(pcell("cmim", w=f"{side}u", l=f"{side}u"), (origin + 0.6, y + 0.6)))
-
-        # bottom plate down to its track
-        width = 1.2 if bottom_net in WIDE else 0.6
-        box(cell, METAL[5], bottom_x - width / 2, heights[bottom_net] - 0.7, bottom_x + width / 2, y + 0.2)
-        cuts(cell, 4, bottom_x - width / 2, heights[bottom_net] - WIDE.get(bottom_net, TRACK) / 2,
-             bottom_x + width / 2, heights[bottom_net] + WIDE.get(bottom_net, TRACK) / 2, margin=0.06)
+        drop(cell, bottom_x, bottom_net, y + 0.2, heights)
 
         # top plate out past the bottom plate, then down
         island = y - 1.8
         box(cell, METAL[6], top_x - 0.9, island - 0.8, top_x + 0.9, y + 2.0)
         box(cell, METAL[5], top_x - 0.6, island - 0.6, top_x + 0.6, island + 0.6)
         cuts(cell, 5, top_x - 0.21, island - 0.21, top_x + 0.21, island + 0.21, margin=0)
-        width = 1.2 if top_net in WIDE else 0.6
-        box(cell, METAL[5], top_x - width / 2, heights[top_net] - 0.7, top_x + width / 2, island)
-        cuts(cell, 4, top_x - width / 2, heights[top_net] - WIDE.get(top_net, TRACK) / 2,
-             top_x + width / 2, heights[top_net] + WIDE.get(top_net, TRACK) / 2, margin=0.06)
+        drop(cell, top_x, top_net, island, heights)
 
 
 # ------------------------------------------------------------------------------

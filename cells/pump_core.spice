@@ -15,7 +15,6 @@ XB DPB KOB ROB KIB RIB VDD VPP VSS pump_core_branch
 * stay inside 1.5 V.
 XMCD CM  ENH VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.0p ps=25u pd=21u $ 19 mV for the pair at 50 uA, slow
 XMCP VPP ENH CM  VPP sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.0p ps=25u pd=21u
-CwCM CM VSS 5f
 .ends pump_core
 
 .subckt pump_core_branch DP KO RO KI RI VDD VPP VSS
@@ -51,13 +50,4 @@ XNRC RC  RO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=
 * The PMOS alone is too weak to follow F down when the plate falls, and the
 * switch then returned VPP's charge. This NMOS pulls GO down to F from RO.
 XMND GO  RO F   VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4p ad=3.0p ps=25u pd=21u $ GO within 0.2 V of F through the plate fall
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CwF  F  VSS 20f $ switch drains and top-plate strap
-CwGO GO VSS 10f
-CwGI GI VSS 10f
-CwRC RC VSS 2f
-CwRCI RCI VSS 2f
 .ends pump_core_branch

@@ -17,7 +17,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # ------------------------------------------------------------------------------
 # Device sizes, as in cells/pump_drv.spice and cells/pump_core.spice
 # ------------------------------------------------------------------------------
-# name: (PCell, w, l, fingers, drain, gate, source)
+# name: (PCell, w, l, fingers, drain, gate, source); rppd: (PCell, w, l, bends, end, end, body)
 
 SIZES = {
     "plate": {
@@ -48,24 +48,76 @@ SIZES = {
         "P":  ("pmos",   0.6,  0.13, 1,  "Y",  "A",  "VPP"),
         "N":  ("nmos",   0.3,  0.13, 1,  "Y",  "A",  "VSS"),
     },
+    "rst": {
+        "P":  ("pmos",   0.4,  0.13, 1,  "Y",  "A",  "VPP"),
+        "N":  ("nmos",   0.3,  0.13, 1,  "Y",  "A",  "VSS"),
+    },
+    "hvc": {
+        "P1": ("pmos",   0.6,  0.13, 1,  "A1", "A",  "VDD"),
+        "N1": ("nmos",   0.3,  0.13, 1,  "A1", "A",  "VSS"),
+        "P2": ("pmos",   1.2,  0.13, 1,  "A2", "A1", "VDD"),
+        "N2": ("nmos",   0.6,  0.13, 1,  "A2", "A1", "VSS"),
+        "P3": ("pmos",   2.4,  0.13, 2,  "A3", "A2", "VDD"),
+        "N3": ("nmos",   1.2,  0.13, 1,  "A3", "A2", "VSS"),
+        "P4": ("pmos",   8,    0.13, 2,  "BS", "A3", "VDD"),
+        "N4": ("nmos",   4,    0.13, 1,  "BS", "A3", "VSS"),
+        "MP": ("pmos",   4,    0.13, 1,  "ST", "PG", "VDD"),
+        "PG": ("pmosHV", 2,    0.45, 1,  "PG", "PQ", "ST"),
+        "NG": ("nmosHV", 1,    0.45, 1,  "PG", "PQ", "VSS"),
+        "MU": ("pmos",   12,   0.13, 2,  "K",  "VDD", "ST"),
+        "MD": ("nmosHV", 40,   0.45, 8,  "K",  "MG", "VSS"),
+        "KP": ("pmosHV", 8,    0.45, 2,  "KL", "K",  "VDD"),
+        "KN": ("nmosHV", 1,    0.45, 1,  "KL", "K",  "VSS"),
+    },
+    "nor2": {
+        "PA": ("pmos",   1.2,  0.13, 1,  "M",  "A",  "VDD"),
+        "PB": ("pmos",   1.2,  0.13, 1,  "Y",  "B",  "M"),
+        "NA": ("nmos",   0.3,  0.13, 1,  "Y",  "A",  "VSS"),
+        "NB": ("nmos",   0.3,  0.13, 1,  "Y",  "B",  "VSS"),
+    },
+    "nand2": {
+        "PA": ("pmos",   0.6,  0.13, 1,  "Y",  "A",  "VDD"),
+        "PB": ("pmos",   0.6,  0.13, 1,  "Y",  "B",  "VDD"),
+        "NA": ("nmos",   0.6,  0.13, 1,  "Y",  "A",  "M"),
+        "NB": ("nmos",   0.6,  0.13, 1,  "M",  "B",  "VSS"),
+    },
+    "inv4": {
+        "P":  ("pmos",   4,    0.13, 2,  "Y",  "A",  "VDD"),
+        "N":  ("nmos",   2,    0.13, 1,  "Y",  "A",  "VSS"),
+    },
+    "delay": {
+        "P":  ("pmos",   2.4,  0.13, 2,  "S",  "A",  "VDD"),
+        "N":  ("nmos",   1.2,  0.13, 1,  "S",  "A",  "VSS"),
+        "R":  ("rppd",   0.5,  26,   5,  "S",  "R",  "VSS"),
+        "PO": ("pmos",   1.2,  0.13, 1,  "Y",  "R",  "VDD"),
+        "NO": ("nmos",   0.6,  0.13, 1,  "Y",  "R",  "VSS"),
+    },
     "core": {
         "MI":  ("nmosHV", 30,  0.6,  6,  "VDD", "GI",  "F"),
         "MRI": ("pmosHV", 2,   0.6,  1,  "VDD", "RCI", "GI"),
         "PRI": ("pmosHV", 0.5, 1,    1,  "RCI", "RI",  "GI"),
         "NRI": ("nmosHV", 2,   0.45, 1,  "RCI", "RI",  "VSS"),
         "MO":  ("nmosHV", 40,  0.6,  8,  "F",   "GO",  "VPP"),
-        "MRO": ("pmosHV", 6,   0.6,  2,  "F",   "RC",  "GO"),
+        "MRO": ("pmosHV", 24,  0.6,  4,  "F",   "RC",  "GO"),
         "PRC": ("pmosHV", 0.5, 1,    1,  "RC",  "RO",  "GO"),
         "NRC": ("nmosHV", 2,   0.45, 1,  "RC",  "RO",  "VSS"),
         "MND": ("nmosHV", 20,  0.45, 4,  "GO",  "RO",  "F"),
     },
     "clamp": {
-        "MCL": ("pmosHV", 10,  0.45, 2,  "VPP", "ENH", "VDD"),
+        "MCD": ("pmos",   20,  0.13, 4,  "CM",  "ENH", "VDD"),
+        "MCP": ("pmos",   20,  0.13, 4,  "VPP", "ENH", "CM"),
     },
 }
 
 # MIM side (um), top plate, bottom plate
 CAPS = {
+    "hvc": {
+        "CS":  (36.5,  "ST", "BS"),
+        "CG":  (5.2,   "PG", "PQN"),
+    },
+    "delay": {
+        "C":   (3,     "R",  "VSS"),
+    },
     "core": {
         "CF":  (51.64, "F",  "DP"),
         "CBI": (17,    "GI", "KI"),
@@ -78,11 +130,17 @@ STAGES = {
     "DRV": ("plate", {"A": "P", "Y": "DP"}),
     "LO":  ("shift", {"A": "O", "Y": "LO"}),
     "KO":  ("kick",  {"A": "LO", "Y": "KO"}),
-    "LI":  ("shift", {"A": "I", "Y": "LI"}),
-    "KI":  ("kick",  {"A": "LI", "Y": "KI"}),
+    "H":   ("hvc",   {"K": "KI", "JK": "JX", "A": "I", "J": "J"}),
+    "HQ":  ("nor2",  {"Y": "H.PQ0", "A": "I", "B": "H.BS"}),
+    "HQ1": ("inv",   {"Y": "H.PQN", "A": "H.PQ0", "VPP": "VDD"}),
+    "HQ2": ("inv",   {"Y": "H.PQ", "A": "H.PQN", "VPP": "VDD"}),
+    "HQ3": ("inv4",  {"Y": "H.MG", "A": "H.A2"}),
+    "HKD": ("delay", {"Y": "H.KLD", "A": "H.KL"}),
+    "HJI": ("inv",   {"Y": "H.JN", "A": "J", "VPP": "VDD"}),
+    "HJK": ("nand2", {"Y": "JX", "A": "H.JN", "B": "H.KLD"}),
     "LR":  ("shift", {"A": "R", "Y": "LR"}),
-    "BR":  ("inv",   {"A": "LR", "Y": "RO"}),
-    "LJ":  ("shift", {"A": "J", "Y": "LJ"}),
+    "BR":  ("rst",   {"A": "LR", "Y": "RO"}),
+    "LJ":  ("shift", {"A": "JX", "Y": "LJ"}),
     "BJ":  ("inv",   {"A": "LJ", "Y": "RI"}),
     "X":   ("core",  {"DP": "DP", "KO": "KO", "KI": "KI", "RO": "RO", "RI": "RI"}),
     "C":   ("clamp", {}),
@@ -95,9 +153,15 @@ ROW = [
     ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
     ("VDD",  ["DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap", "LO.PI"]),
     ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap"]),
-    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap", "KI.P2", "KI.P1", "LI.P2", "LI.P1"]),
-    ("sub",  ["tap", "KI.N2", "KI.N1", "LI.N2", "LI.N1", "LI.NI", "tap"]),
-    ("VDD",  ["LI.PI", "ntap", "LR.PI"]),
+    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap"]),
+    ("VDD",  ["H.P1", "H.P2", "H.P3", "H.P4", "HQ3.P", "HQ.PA", "HQ.PB", "HQ1.P", "HQ2.P", "ntap"]),
+    ("sub",  ["tap", "H.N1", "H.N2", "H.N3", "H.N4", "HQ3.N", "HQ.NA", "HQ.NB", "HQ1.N", "HQ2.N", "tap",
+              "H.NG", "ring:H.MD", "tap"]),
+    ("H.ST", ["H.MP", "H.MU", "ntap"]),
+    ("H.ST", ["H.PG", "ntap"]),
+    ("VDD",  ["H.KP", "ntap"]),
+    ("sub",  ["tap", "H.KN", "tap", "HKD.N", "HKD.R", "HKD.NO", "HJI.N", "HJK.NA", "HJK.NB", "tap"]),
+    ("VDD",  ["HKD.P", "HKD.PO", "HJI.P", "HJK.PA", "HJK.PB", "ntap", "LR.PI"]),
     ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap"]),
     ("VPP",  ["LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2", "LJ.P1"]),
     ("sub",  ["tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
@@ -110,11 +174,12 @@ ROW = [
 
 # Between the mirrored branches
 CENTER_ROW = [
-    ("VPP",  ["C.MCL", "ntap"]),
+    ("VDD",  ["C.MCD", "ntap"]),
+    ("VPP",  ["ntap", "C.MCP"]),
 ]
 
 # Capacitors over the channel, left to right; the boost capacitors end up over the core
-CAP_ROW = ["X.CF", "X.CBI", "X.CBO"]
+CAP_ROW = ["X.CF", "H.CS", "H.CG", "HKD.C", "X.CBI", "X.CBO"]
 CAP_SPACE = 3.0
 
 GLOBAL = ["VSS", "VDD", "VPP", "ENH"]
@@ -142,6 +207,7 @@ TRACK = 0.3
 TRACK_SPACE = 1.0
 TRACK_REUSE = 1.8    # riser to riser along one row
 RING_MARGIN = 1.7
+BEND = 1.18          # length that LVS counts for one bend of a 0.5 um rppd
 BUS = -1.1           # Metal2 supply bus under a group
 WELL_MARGIN = 1.3    # NWell past an ntap1, so its nBuLay lies inside the one the deck derives
 CHANNEL = 9.0        # first track above the active row
@@ -251,6 +317,21 @@ def mos(cell, x, model, w, l, fingers, source_riser=True):
     return right, (gate_x, upper), (strips[0], lower), (strips[1], upper), finger
 
 
+def resistor(cell, x, w, l, bends):
+    """rppd folded into the row height, both ends at the bottom; returns right edge and ends."""
+    ref = pcell("rppd", w=f"{w}u", l=f"{(l - bends * BEND) / (bends + 1):.2f}u", b=bends)
+    cell.add(gdstk.Reference(ref, (x + 0.2, 0)))
+    ends = []
+    for polygon in ref.get_polygons(layer=METAL[1][0], datatype=METAL[1][1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        ends.append((x + 0.2 + (x0 + x1) / 2, (y0 + y1) / 2))
+    ends = sorted(set((snap(a), snap(b)) for a, b in ends))
+    for point in ends:
+        via_stack(cell, *point, 1, 3)
+    (x0, _), (x1, _) = ref.bounding_box()
+    return x + x1 - x0, ends
+
+
 def tie(cell, x, model):
     """Substrate (ptap1) or well (ntap1) tie at x; returns right edge and point."""
     side = 0.78 if model == "ptap1" else 1.0
@@ -327,6 +408,10 @@ def draw_row(cell, row, x=0.0):
                 if rail:
                     box(cell, METAL[2], point[0] - 0.2, BUS - 0.2, point[0] + 0.2, point[1])
                     bus.append(point[0])
+            elif not item.startswith("ring:") and device_nets(item)[0] == "rppd":
+                _, w, l, bends, end_a, end_b, _ = device_nets(item)
+                x, ends = resistor(cell, x, w, l, bends)
+                risers += [(*ends[0], end_a), (*ends[1], end_b)]
             else:
                 guarded = item.startswith("ring:")
                 name = item.removeprefix("ring:")

@@ -147,8 +147,8 @@ STAGES = {
 }
 
 # Row of one branch, left to right: groups of one well or substrate. Each level
-# shifter and its kick or reset stage sit between their own VDD and VPP wells,
-# because their weak VPP keepers lose the pump when their nets cross the row.
+# shifter sits with its kick or reset stage between their own VDD and VPP wells,
+# which keeps the nets of its weak VPP keepers short.
 ROW = [
     ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
     ("VDD",  ["DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap", "LO.PI"]),

@@ -185,7 +185,7 @@ CAP_SPACE = 3.0
 GLOBAL = ["VSS", "VDD", "VPP", "ENH"]
 INPUTS = ["P", "O", "I", "R", "J"]
 # Supplies, then the kicked nets on rows of their own above the packed rows, away
-# from the weakly driven reset controls (RO, RI), which they would otherwise kick.
+# from the weakly driven reset controls (RO, RI) that they would couple into.
 WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "X.GI": 0.4, "X.GO": 0.4, "KI": 0.6, "KO": 0.6,
         "X.F": 1.2, "DP": 1.2}
 
@@ -193,7 +193,7 @@ WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "X.GI": 0.4, "X.GO": 0.4, "KI": 0.6,
 # Layers and rules
 # ------------------------------------------------------------------------------
 
-ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+GATPOLY, CONT, NWELL, TGO = (5, 0), (6, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = {4: (50, 25)}

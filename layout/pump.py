@@ -150,8 +150,7 @@ STAGES = {
 # shifter sits with its kick or reset stage between their own VDD and VPP wells,
 # which keeps the nets of its weak VPP keepers short.
 ROW = [
-    ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
-    ("VDD",  ["DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap", "LO.PI"]),
+    ("VDD",  ["LO.PI", "ntap"]),
     ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap"]),
     ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap"]),
     ("VDD",  ["H.P1", "H.P2", "H.P3", "H.P4", "HQ3.P", "HQ.PA", "HQ.PB", "HQ1.P", "HQ2.P", "ntap"]),
@@ -165,7 +164,8 @@ ROW = [
     ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap"]),
     ("VPP",  ["LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2", "LJ.P1"]),
     ("sub",  ["tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
-    ("VDD",  ["LJ.PI", "ntap"]),
+    ("VDD",  ["LJ.PI", "ntap", "DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap"]),
+    ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
     ("sub",  ["tap", "ring:X.MND", "ring:X.MI", "ring:X.MO", "tap"]),
     ("X.GI", ["ntap", "X.MRI", "X.PRI"]),
     ("sub",  ["tap", "X.NRI", "X.NRC", "tap"]),
@@ -178,8 +178,8 @@ CENTER_ROW = [
     ("VPP",  ["ntap", "C.MCP"]),
 ]
 
-# Capacitors over the channel, left to right; the boost capacitors end up over the core
-CAP_ROW = ["X.CF", "H.CS", "H.CG", "HKD.C", "X.CBI", "X.CBO"]
+# Capacitors over the channel, in groups centred over the devices they serve
+CAP_ROW = [["H.CS", "H.CG", "HKD.C"], ["X.CF", "X.CBI", "X.CBO"]]
 CAP_SPACE = 3.0
 
 GLOBAL = ["VSS", "VDD", "VPP", "ENH"]
@@ -500,13 +500,23 @@ def draw_tracks(cell, risers, heights, skip=()):
     return spans
 
 
-def cap_places(x):
-    """Origin, plate centre and riser columns of each capacitor, left to right."""
-    for name in CAP_ROW:
-        side, top_net, bottom_net = cap_nets(name)
-        plate_x = x + 0.6 + side / 2
-        yield x, side, (plate_x + side / 2 - 1.0, top_net), (plate_x - side / 2 - 0.3, bottom_net)
-        x += side + 1.2 + CAP_SPACE
+def cap_places(risers, width):
+    """Origin, side and riser columns of each capacitor, its group centred over
+    the devices on its top plates."""
+    places, end = [], 0.0
+    for group in CAP_ROW:
+        sides = [cap_nets(name)[0] for name in group]
+        group_width = sum(side + 1.2 + CAP_SPACE for side in sides) - CAP_SPACE
+        tops = {cap_nets(name)[1] for name in group}
+        columns = [x for x, _, net in risers if net in tops]
+        x = max(end, min((min(columns) + max(columns) - group_width) / 2, width - GROUP_GAP - group_width))
+        for name, side in zip(group, sides):
+            _, top_net, bottom_net = cap_nets(name)
+            plate_x = x + 0.6 + side / 2
+            places.append((x, side, (plate_x + side / 2 - 1.0, top_net), (plate_x - side / 2 - 0.3, bottom_net)))
+            x += side + 1.2 + CAP_SPACE
+        end = x
+    return places
 
 
 def drop(cell, x, net, top, heights):
@@ -517,9 +527,9 @@ def drop(cell, x, net, top, heights):
     cuts(cell, 4, x - width / 2, heights[net] - half, x + width / 2, heights[net] + half, margin=0.06)
 
 
-def draw_caps(cell, x, y, heights):
+def draw_caps(cell, places, y, heights):
     """MIM capacitors above the channel, each plate brought down on Metal5."""
-    for origin, side, (top_x, top_net), (bottom_x, bottom_net) in cap_places(x):
+    for origin, side, (top_x, top_net), (bottom_x, bottom_net) in places:
         cell.add(gdstk.Reference(pcell("cmim", w=f"{side}u", l=f"{side}u"), (origin + 0.6, y + 0.6)))
         drop(cell, bottom_x, bottom_net, y + 0.2, heights)
 
@@ -540,13 +550,12 @@ def build():
     center = gdstk.Cell("pump_center")
     risers, width = draw_row(branch, ROW)
     center_risers, center_width = draw_row(center, CENTER_ROW)
-    caps_width = sum(cap_nets(name)[0] + 1.2 + CAP_SPACE for name in CAP_ROW)
-    caps_x = width - GROUP_GAP - caps_width
-    cap_risers = [(x, 0, net) for _, _, *plates in cap_places(caps_x) for x, net in plates]
+    places = cap_places(risers, width)
+    cap_risers = [(x, 0, net) for _, _, *plates in places for x, net in plates]
     shifted = [(x + width, y, net) for x, y, net in center_risers]
     heights, channel_top = track_heights(risers + cap_risers + shifted)
     draw_risers(branch, risers, heights)
-    draw_caps(branch, caps_x, channel_top + 3.0, heights)
+    draw_caps(branch, places, channel_top + 3.0, heights)
     spans = draw_tracks(branch, risers + cap_risers, heights, skip=GLOBAL)
     draw_risers(center, center_risers, heights)
     draw_tracks(center, center_risers, heights, skip=GLOBAL[:3])

@@ -13,8 +13,9 @@ XB DPB KOB ROB KIB RIB VDD VPP VSS pump_core_branch
 * is forward-biased whichever of VDD and VPP is higher. The gate swings
 * between VSS and VPP, and VPP is at most 1.26 V in regulation, so lv devices
 * stay inside 1.5 V.
-XMCD CM  ENH VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.0p ps=25u pd=21u $ 19 mV for the pair at 50 uA, slow
-XMCP VPP ENH CM  VPP sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.0p ps=25u pd=21u
+XMCD CM  ENH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u $ 13 mV for the pair at 50 uA at slow, DC
+XMCP VPP ENH CM  VPP sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u
+CwCM CM VSS 5f
 .ends pump_core
 
 .subckt pump_core_branch DP KO RO KI RI VDD VPP VSS
@@ -44,10 +45,19 @@ XNRI RCI RI  VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd
 * by the gate node itself, so it stays off while the gate rides above F.
 XMO  F   GO VPP VSS sg13_hv_nmos w=40u l=0.6u ng=8 as=4.0p ad=3.5p ps=49u pd=43u $ 0.4 V overdrive at 1.40 V, ss
 XCBO GO  KO     cap_cmim w=21u l=21u $ 0.66 pF, kick ratio about 0.83
-XMRO F   RC GO  GO  sg13_hv_pmos w=24u l=0.6u ng=4 as=4.1p ad=3.6p ps=32u pd=28u $ GO follows F down the plate fall, 0.76 pF by 0.3 V in 0.5 ns at slow
+XMRO F   RC GO  GO  sg13_hv_pmos w=6u l=0.6u ng=2 as=1.0p ad=1.0p ps=8.7u pd=8.7u $ GO follows the plate edge within 1 ns
 XPRC RC  RO GO  GO  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u $ weak, loses to XNRC with RO at VPP
 XNRC RC  RO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 * The PMOS alone is too weak to follow F down when the plate falls, and the
 * switch then returned VPP's charge. This NMOS pulls GO down to F from RO.
-XMND GO  RO F   VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4p ad=3.0p ps=25u pd=21u $ GO within 0.2 V of F through the plate fall
+XMND GO  RO F   VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=10p ad=9p ps=75u pd=63u $ 20 um left GO 1.2 V above F for 2 ns after the plate fell, tt
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+CwF  F  VSS 20f $ switch drains and top-plate strap
+CwGO GO VSS 10f
+CwGI GI VSS 10f
+CwRC RC VSS 2f
+CwRCI RCI VSS 2f
 .ends pump_core_branch

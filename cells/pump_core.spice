@@ -15,7 +15,6 @@ XB DPB KOB ROB KIB RIB VDD VPP VSS pump_core_branch
 * stay inside 1.5 V.
 XMCD CM  ENH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u $ 13 mV for the pair at 50 uA at slow, DC
 XMCP VPP ENH CM  VPP sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u
-CwCM CM VSS 5f
 .ends pump_core
 
 .subckt pump_core_branch DP KO RO KI RI VDD VPP VSS
@@ -51,13 +50,4 @@ XNRC RC  RO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=
 * The PMOS alone is too weak to follow F down when the plate falls, and the
 * switch then returned VPP's charge. This NMOS pulls GO down to F from RO.
 XMND GO  RO F   VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=10p ad=9p ps=75u pd=63u $ 20 um left GO 1.2 V above F for 2 ns after the plate fell, tt
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CwF  F  VSS 20f $ switch drains and top-plate strap
-CwGO GO VSS 10f
-CwGI GI VSS 10f
-CwRC RC VSS 2f
-CwRCI RCI VSS 2f
 .ends pump_core_branch

@@ -58,7 +58,6 @@ XP3 Y3 Y2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8 as=4.1p ad=3.6p ps=32u pd=28u
 XN3 Y3 Y2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.2p ad=1.6p ps=17u pd=13u
 XP4 Y  Y3 VDD VDD sg13_lv_pmos w=88u l=0.13u ng=22 as=13p ad=12p ps=110u pd=105u $ 100 ohm into 4 pF, 0.5 ns edge at tt
 XN4 Y  Y3 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.2p ad=1.6p ps=17u pd=13u $ 0.7 ns fall, so the output gate can follow F down
-CwY Y VSS 30f $ plate strap
 .ends pump_drv_plate
 
 * Cross-coupled shifter, VDD logic in, VPP out
@@ -69,8 +68,6 @@ XN1 YN A  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XN2 Y  AN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP1 YN Y  VPP VPP sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP2 Y  YN VPP VPP sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-CwY  Y  VSS 2f
-CwYN YN VSS 2f
 .ends pump_drv_shift
 
 * Two stages on VPP into a boost capacitor of about 0.5 pF
@@ -79,7 +76,6 @@ XP1 Y1 A  VPP VPP sg13_lv_pmos w=4u l=0.13u ng=2 as=0.75p ad=0.4p ps=6.4u pd=3.2
 XN1 Y1 A  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XP2 Y  Y1 VPP VPP sg13_lv_pmos w=16u l=0.13u ng=4 as=2.7p ad=2.2p ps=22u pd=18u $ 0.5 ns edge into 0.5 pF at VPP = VDD, ss
 XN2 Y  Y1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.4p ad=1.0p ps=11u pd=9u
-CwY Y VSS 10f
 .ends pump_drv_kick
 
 .subckt pump_drv_inv Y A VPP VSS
@@ -128,8 +124,6 @@ XKD KLD KL VDD VSS pump_drv_delay
 XJI JN  J  VDD VSS pump_drv_inv
 XJK JK  JN KLD VDD VSS pump_drv_nand2
 
-CwST ST VSS 20f
-CwK  K  VSS 10f
 .ends pump_drv_hvc
 
 .subckt pump_drv_nor2 Y A B VDD VSS

@@ -49,8 +49,8 @@ SIZES = {
         "N":  ("nmos",   0.3,  0.13, 1,  "Y",  "A",  "VSS"),
     },
     "rst": {
-        "P":  ("pmos",   0.4,  0.13, 1,  "Y",  "A",  "VPP"),
-        "N":  ("nmos",   0.3,  0.13, 1,  "Y",  "A",  "VSS"),
+        "P":  ("pmos",   1.6,  0.13, 1,  "Y",  "A",  "VPP"),
+        "N":  ("nmos",   1.2,  0.13, 1,  "Y",  "A",  "VSS"),
     },
     "hvc": {
         "P1": ("pmos",   0.6,  0.13, 1,  "A1", "A",  "VDD"),
@@ -98,14 +98,14 @@ SIZES = {
         "PRI": ("pmosHV", 0.5, 1,    1,  "RCI", "RI",  "GI"),
         "NRI": ("nmosHV", 2,   0.45, 1,  "RCI", "RI",  "VSS"),
         "MO":  ("nmosHV", 40,  0.6,  8,  "F",   "GO",  "VPP"),
-        "MRO": ("pmosHV", 24,  0.6,  4,  "F",   "RC",  "GO"),
+        "MRO": ("pmosHV", 6,   0.6,  2,  "F",   "RC",  "GO"),
         "PRC": ("pmosHV", 0.5, 1,    1,  "RC",  "RO",  "GO"),
         "NRC": ("nmosHV", 2,   0.45, 1,  "RC",  "RO",  "VSS"),
-        "MND": ("nmosHV", 20,  0.45, 4,  "GO",  "RO",  "F"),
+        "MND": ("nmosHV", 60,  0.45, 12, "GO",  "RO",  "F"),
     },
     "clamp": {
-        "MCD": ("pmos",   20,  0.13, 4,  "CM",  "ENH", "VDD"),
-        "MCP": ("pmos",   20,  0.13, 4,  "VPP", "ENH", "CM"),
+        "MCD": ("pmos",   30,  0.13, 6,  "CM",  "ENH", "VDD"),
+        "MCP": ("pmos",   30,  0.13, 6,  "VPP", "ENH", "CM"),
     },
 }
 

@@ -454,7 +454,7 @@ def draw_row(cell, row, x=0.0):
 
 
 def track_heights(risers):
-    """Channel rows: supplies, then local nets packed from the bottom, then wide nets."""
+    """Channel rows: local nets packed from the bottom, then wide nets, then supplies."""
     spans = {}
     for x, _, net in risers:
         low, high = spans.get(net, (x, x))
@@ -469,7 +469,7 @@ def track_heights(risers):
                 break
         else:
             rows.append([net])
-    rows = [[net] for net in GLOBAL] + rows + [[net] for net in WIDE if net not in GLOBAL]
+    rows = rows + [[net] for net in WIDE if net not in GLOBAL] + [[net] for net in GLOBAL]
 
     heights, y = {}, CHANNEL
     for row in rows:

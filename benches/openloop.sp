@@ -11,15 +11,16 @@ openloop: pump with gating held on at 50 uA
 * ==============================================================================
 * Supplies and inputs
 * ==============================================================================
-* Every event fires (UP held high) and the clamp is held off from 20 ns.
+* Every event fires (UP held high) and the clamp gate is on VPP, as the level
+* shifter holds it with EN high. VPP starts at 1.50 V, near its settled level
+* at the slow corner, so the run ends settled.
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
 VEN  en_in   0 pwl(0 0 20n 0 20.05n {vdd})
 REN  en_in   en 1k
 RUP  vdd     up 10k
-VENH enh_in  0 pwl(0 0 20n 0 21n 1.8)
-RENH enh_in  enh 10k
+RENH vpp     enh 10k
 
 * ==============================================================================
 * Pump
@@ -36,14 +37,22 @@ ILOAD vpp 0 pwl(0 0 20n 0 20.1n 50u)
 * Analysis
 * ==============================================================================
 .save v(vpp) v(xcore.xa.go) v(xcore.xb.go) i(VDD)
-.tran 0.1n 1.5u
+.ic v(vpp)=1.50
+.tran 0.1n 2.5u
 
-.meas tran vpp_open_v  avg v(vpp)         from=1.4u to=1.5u
-.meas tran vpp_mid_v   avg v(vpp)         from=0.9u to=1.0u
-.meas tran gate_peak_a max v(xcore.xa.go) from=1.4u to=1.5u
-.meas tran gate_peak_b max v(xcore.xb.go) from=1.4u to=1.5u
+.meas tran gate_peak_a max v(xcore.xa.go) from=2.0u to=2.5u
+.meas tran gate_peak_b max v(xcore.xb.go) from=2.0u to=2.5u
 .meas tran gate_peak_v param='max(gate_peak_a, gate_peak_b)'
-.meas tran idd_avg     avg i(VDD)         from=1.4u to=1.5u
+.meas tran idd_avg     avg i(VDD)         from=2.0u to=2.5u
 .meas tran idd_ua      param='-idd_avg*1e6'
+
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass.
+.control
+run
+wrdata openloop.txt v(vpp)
+rusage time totiter
+quit
+.endc
 
 .end

@@ -1,5 +1,5 @@
 * ==============================================================================
-* clk4ph.spice                  Four-phase non-overlap generator with gating
+* clk4ph.spice                  NOR-based four-phase generator with gating
 * ==============================================================================
 
 .subckt clk4ph CLK EN UP CMPCK PA PB OA OB RA RB IA IB JA JB VDD VSS
@@ -7,78 +7,81 @@
 * ------------------------------------------------------------------------------
 * Gated clock
 * ------------------------------------------------------------------------------
-XG0  C0N CLK EN VDD VSS clk4ph_nand2
-XI0  C0  C0N VDD VSS clk4ph_inv
-XI0B C0B C0  VDD VSS clk4ph_inv
+XG0  C0N CLK EN VDD VSS clk4ph_nand2x4
+XI0  C0  C0N VDD VSS clk4ph_invx4
 
 * ------------------------------------------------------------------------------
-* Delay taps
+* Non-overlapping pair
 * ------------------------------------------------------------------------------
-* Each tap is one step of the event: about 0.65 ns at tt, 0.45 ns at the fast
-* corner and 1.6 ns at the slow one. Taps follow both edges, so branch B uses
-* them inverted.
-XD1  C1  C0  VDD VSS clk4ph_delay
-XD2  C2  C1  VDD VSS clk4ph_delay
-XD3  C3  C2  VDD VSS clk4ph_delay
-XI1B C1B C1  VDD VSS clk4ph_inv
-XI2B C2B C2  VDD VSS clk4ph_inv
-XI3B C3B C3  VDD VSS clk4ph_inv
+* SA and SB are the event windows of branches A and B. Each NOR waits for
+* the other side's window, delayed by two elements, to fall, so the windows
+* are apart by two elements plus a NOR. With EN low both windows are low, so
+* no event starts before the first clock edge after EN.
+XNA  SA  C0N DB2 VDD VSS clk4ph_nor2
+XNB  SB  C0  DA2 ENN VDD VSS clk4ph_nor3
+XEN  ENN EN  VDD VSS clk4ph_inv
+XDA1 DA1 SA  VDD VSS clk4ph_delay
+XDA2 DA2 DA1 VDD VSS clk4ph_delay
+XDB1 DB1 SB  VDD VSS clk4ph_delay
+XDB2 DB2 DB1 VDD VSS clk4ph_delay
+
+* ------------------------------------------------------------------------------
+* Nested phases
+* ------------------------------------------------------------------------------
+* Inside a window S with delayed copies D1 and D2: the plate is S or D2, the
+* output-gate reset is released over D1 and the kick is S and D2, so every
+* edge is one element from its neighbour.
+XWA  PWA SA  DA2 VDD VSS clk4ph_or2
+XKA  KWA SA  DA2 VDD VSS clk4ph_and2
+XWB  PWB SB  DB2 VDD VSS clk4ph_or2
+XKB  KWB SB  DB2 VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
 * Decisions
 * ------------------------------------------------------------------------------
-* GA takes UP at the rise of CLK for branch A, GB at the fall for branch B.
-* Each is held for its own event and the refill half after it.
+* GA takes UP at the rise of CLK for the event of A, and GAR passes it on at
+* the fall, so the refill of A in B's window follows A's own event. B is the
+* mirror.
 XUE  UPE UP  EN  VDD VSS clk4ph_and2
 XFA  GA  UPE C0  VDD VSS clk4ph_dff
-XFB  GB  UPE C0B VDD VSS clk4ph_dff
-XEA  GAE GA  EN  VDD VSS clk4ph_and2
-XEB  GBE GB  EN  VDD VSS clk4ph_and2
+XFB  GB  UPE C0N VDD VSS clk4ph_dff
+XFAR GAR GA  C0N VDD VSS clk4ph_dff
+XFBR GBR GB  C0  VDD VSS clk4ph_dff
+XEA  GAE  GA  EN VDD VSS clk4ph_and2
+XEB  GBE  GB  EN VDD VSS clk4ph_and2
+XEAR GARE GAR EN VDD VSS clk4ph_and2
+XEBR GBRE GBR EN VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
 * Branch A phases
 * ------------------------------------------------------------------------------
-* plate, tap 1 rise to tap 2 fall
-XPA1 C12  C1  C2  VDD VSS clk4ph_or2
-XPA  PA   GAE C12 VDD VSS clk4ph_and2
-* output-gate reset released, tap 2 rise to tap 1 fall
-XRA1 C21  C1  C2  VDD VSS clk4ph_and2
-XRA  RA   GAE C21 VDD VSS clk4ph_and2
-* output kick, tap 3 rise to the CLK fall
-XOA1 C30  C0  C3  VDD VSS clk4ph_and2
-XOA  OA   GAE C30 VDD VSS clk4ph_and2
-* input-gate reset released from tap 2 fall, refill kick from tap 3 fall,
-* both to the next CLK rise
-XJA1 C20B C0B C2B VDD VSS clk4ph_and2
-XJA  JA   GAE C20B VDD VSS clk4ph_and2
-XIA1 C30B C0B C3B VDD VSS clk4ph_and2
-XIA  IA   GAE C30B VDD VSS clk4ph_and2
+XPA  PA  GAE  PWA VDD VSS clk4ph_and2
+XRA  RA  GAE  DA1 VDD VSS clk4ph_and2
+XOA  OA  GAE  KWA VDD VSS clk4ph_and2
+XJA  JA  GARE DB1 VDD VSS clk4ph_and2
+XIA  IA  GARE KWB VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
 * Branch B phases
 * ------------------------------------------------------------------------------
-XPB1 C12B C1B C2B VDD VSS clk4ph_or2
-XPB  PB   GBE C12B VDD VSS clk4ph_and2
-XRB1 C21B C1B C2B VDD VSS clk4ph_and2
-XRB  RB   GBE C21B VDD VSS clk4ph_and2
-XOB  OB   GBE C30B VDD VSS clk4ph_and2
-XJB1 C20  C0  C2  VDD VSS clk4ph_and2
-XJB  JB   GBE C20 VDD VSS clk4ph_and2
-XIB  IB   GBE C30 VDD VSS clk4ph_and2
+XPB  PB  GBE  PWB VDD VSS clk4ph_and2
+XRB  RB  GBE  DB1 VDD VSS clk4ph_and2
+XOB  OB  GBE  KWB VDD VSS clk4ph_and2
+XJB  JB  GBRE DA1 VDD VSS clk4ph_and2
+XIB  IB  GBRE KWA VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
 * Comparator clock
 * ------------------------------------------------------------------------------
-* High from the output kick to the next CLK edge, so each decision sees VPP
-* after the transfer has started and is held at the edge that samples it.
-XCK1 CKN  C30 C30B VDD VSS clk4ph_nor2
-XCK2 CMPCK CKN VDD VSS clk4ph_inv
+* High over each kick window, ungated, so a decision is taken in every half
+* period and held by the comparator's latch through the edge that samples it.
+XCK  CMPCK KWA KWB VDD VSS clk4ph_or2
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 CwC0  C0  VSS 5f $ fans out across the block
-CwC3  C3  VSS 3f
+CwC0N C0N VSS 5f
 CwUP  UPE VSS 2f
 
 .ends clk4ph
@@ -91,6 +94,18 @@ CwUP  UPE VSS 2f
 XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for equal edges
 XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends clk4ph_inv
+
+.subckt clk4ph_invx4 Y A VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u $ C0 and C0N each drive about 30 fF
+XN Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
+.ends clk4ph_invx4
+
+.subckt clk4ph_nand2x4 Y A B VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+XPB Y B VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+XNA Y A M   VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+XNB M B VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
+.ends clk4ph_nand2x4
 
 .subckt clk4ph_nand2 Y A B VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -106,6 +121,15 @@ XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends clk4ph_nor2
 
+.subckt clk4ph_nor3 Y A B C VDD VSS
+XPA M1 A VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.3u pd=4.3u $ three in series
+XPB M2 B M1  VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.3u pd=4.3u
+XPC Y  C M2  VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.3u pd=4.3u
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends clk4ph_nor3
+
 .subckt clk4ph_and2 Y A B VDD VSS
 XG YN A B VDD VSS clk4ph_nand2
 XI Y YN VDD VSS clk4ph_inv
@@ -116,12 +140,16 @@ XG YN A B VDD VSS clk4ph_nor2
 XI Y YN VDD VSS clk4ph_inv
 .ends clk4ph_or2
 
-* Long-channel first stage into a MIM load, restored by a plain inverter
+* Two inverters with an rppd and cap_cmim RC between. The RC sets most of the
+* delay, so it moves 2.4 times from the fast to the slow corner where a
+* starved inverter moved 3.5 times.
 .subckt clk4ph_delay Y A VDD VSS
-XP  S A VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 as=0.177p ad=0.177p ps=1.72u pd=1.72u $ 3.5 times the NMOS for equal edges
-XN  S A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.65 ns at tt, 0.45 at fast, 1.25 at slow
-XC  S VSS cap_cmim w=3.2u l=3.2u $ 15 fF
-XI  Y S VDD VSS clk4ph_inv
+XP  S A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u $ 4x the gate inverter, so its own resistance stays small against R
+XN  S A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
+XR  S R VSS rppd w=0.5u l=58u $ 30 kohm
+XC  R VSS cap_cmim w=3u l=3u $ 14 fF
+XPO Y R VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the next element and three gates
+XNO Y R VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends clk4ph_delay
 
 * Master-slave transmission-gate flip-flop, rising edge

@@ -191,6 +191,17 @@ def returned_share(windows, floor=0.1):
     return max(fired), len(fired)
 
 
+def settled(time, signal, window):
+    """Average of the signal over the last window of the record, and its drift: the change from the window
+    before it to the last one, per second."""
+    stop = time[-1]
+    if not 0 < window <= (stop - time[0]) / 2:
+        raise MeasureError(f"window {window} does not fit twice into the record {time[0]} to {stop}")
+    last = average(time, signal, stop - window, stop)
+    before = average(time, signal, stop - 2 * window, stop - window)
+    return last, (last - before) / window
+
+
 def normal_quantile(p):
     """Inverse of the standard normal distribution (Acklam's rational approximation, error below 1.2e-9)."""
     if not 0 < p < 1:
@@ -298,6 +309,14 @@ def supply_figures(args):
     return 0
 
 
+def settle_figures(args):
+    time, values = read_wrdata(_run_file(args.file), [args.signal])
+    level, drift = settled(time, values[args.signal], number(args.window))
+    print(f"{args.prefix}_v = {level:.4f}")
+    print(f"drift_mv_us = {drift * 1e-3:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -319,6 +338,11 @@ def main(argv=None):
     supply.add_argument("file", help="wrdata of vpp, VDD source current, plate a, plate b")
     supply.add_argument("--start", required=True, help="first time to count from")
     supply.add_argument("--load", default="0", help="load current from VPP, for the efficiency")
+    settle = commands.add_parser("settle", help="level over the last window and its drift")
+    settle.add_argument("file")
+    settle.add_argument("--signal", default="vpp")
+    settle.add_argument("--window", default="0.5u")
+    settle.add_argument("--prefix", required=True, help="figure prefix, e.g. vpp_open")
     sigma = commands.add_parser("sigma", help="mean and sigma of samples, one a line")
     sigma.add_argument("file")
     args = parser.parse_args(argv)
@@ -345,6 +369,8 @@ def main(argv=None):
             return pump_figures(args)
         elif args.command == "supply":
             return supply_figures(args)
+        elif args.command == "settle":
+            return settle_figures(args)
         else:
             fit = sigma_fit(read_samples(args.file))
             for name, value in fit.items():

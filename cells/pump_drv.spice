@@ -104,8 +104,8 @@ XQ3 MG  A2 VDD VSS pump_drv_inv4
 
 * precharge, on only while both the phase and the boost plate are low
 XQ  PQ0 A  BS VDD VSS pump_drv_nor2
-XQ1 PQN PQ0 VDD VSS pump_drv_inv
-XQ2 PQ  PQN VDD VSS pump_drv_inv
+XQ1 PQN PQ0 VDD VSS pump_drv_inv4 $ into CG's 40 fF and 16 fF of wiring
+XQ2 PQ  PQN VDD VSS pump_drv_inv4 $ into the PG pair and 13 fF of wiring
 XMP ST  PG VDD ST sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4p ad=1.4p ps=9u pd=9u $ refills 0.2 pC a kick within 5 ns at slow
 XCG PG  PQN cap_cmim w=5.2u l=5.2u $ 40 fF, lifts PG to 0.7 VDD before the plate rises
 XPG PG  PQ ST ST  sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ PG follows ST up

@@ -41,7 +41,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    A ``.tran`` step of 20 ps forced 20 ps steps, and one mismatch sample took 185 s. With a 5 ns step the clock edges set the time step.
 
 2.6 Time step too small near a balanced decision
-   About one slow mismatch run in a hundred stopped with "timestep too small" at VREF during a slow decision, and neither a 1 Tohm shunt on every node (``rshunt``), gate resistors, a series-pair SR latch nor either plate of the VREF capacitor on VREF changed the rate. VREF was not the cause: it is the first node of the deck that no source holds, and with the sources listed last the same run named VPP. While both latch outputs sat near 0.4 V, the time step grew to 0.6 ns, close to the latch's regeneration time of 0.6 ns, so each step tripled the difference of the outputs. The next, longer trial step met the point where Gear integration of that growing mode is singular, Newton diverged (the rppd models warned of more than 1e10 V on their gates), and smaller steps did not recover, down to 6e-21 s; more Newton iterations (``itl4=50``) did not help either. The truncation check had let the step grow because the default ``chgtol`` of 1e-14 C exceeds every charge on the latch nodes, which carry 0.1 to 1 fC. With ``chgtol=1e-16`` in the sign-off options the same decision takes steps of at most 0.35 ns, and both stopped runs finish with the trip that a 50 ps step limit gives, within 4 uV. The trip bench takes three times as long, and the wake bench at tt 11.8 min against 4.9 min.
+   About one slow mismatch run in a hundred stopped with "timestep too small" at VREF during a slow decision, and neither a 1 Tohm shunt on every node (``rshunt``), gate resistors, a series-pair SR latch nor either plate of the VREF capacitor on VREF changed the rate. VREF was not the cause: it is the first node of the deck that no source holds, and with the sources listed last the same run named VPP. While both latch outputs sat near 0.4 V, the time step grew to 0.6 ns, close to the latch's regeneration time of 0.6 ns, so each step tripled the difference of the outputs. The next, longer trial step met the point where Gear integration of that growing mode is singular, Newton diverged (the rppd models warned of more than 1e10 V on their gates), and smaller steps did not recover, down to 6e-21 s; more Newton iterations (``itl4=50``) did not help either. The truncation check had let the step grow because the default ``chgtol`` of 1e-14 C exceeds every charge on the latch nodes, which carry 0.1 to 1 fC. With ``chgtol=1e-16`` the same decision takes steps of at most 0.35 ns, and both stopped runs finish with the trip that a 50 ps step limit gives, within 4 uV. The option took the wake bench at tt from 4.9 to 11.8 min when set for every bench, so it is set in the trip decks alone, which take three times as long.
 
 2.7 Tail that limits current starves the latch
    A 0.5 um by 2 um tail cut the regenerative pair's share of the trip offset from 0.58 to 0.23 V/V at VPP, but the same tail starved the latch, and a decision took 5.9 ns at the slow corner. The tail became 0.7 um by 1 um with a 2 um by 0.3 um regenerative NMOS.
@@ -51,9 +51,6 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 
 2.9 Double-tail and self-timed comparators
    A double-tail comparator with its latch tail on the inverted clock decided in 2.6 ns but drew 6.0 uA at slow in crowbar current. With the latch tail gated from the preamplifier outputs it decided the wrong way, because the falling reset gates coupled more than their release. A tail switched on from the integrating nodes decided in 3.9 to 4.6 ns but drew 6.9 to 7.8 uA at tt. None was taken.
-
-2.10 Time step too small at VREF on a slow decision (open)
-   About one slow-corner mismatch run in a hundred stops with a time step too small at VREF while the comparator decides slowly. Gate resistors in front of the input pair, a series-pair SR latch and the VREF capacitor's bottom plate on VREF did not lower the rate, and the last of them stopped one of the row's own 50 runs, so the cell went back to the version with gate resistors.
 
 3 Pump, drivers and clock generator
 -----------------------------------
@@ -79,6 +76,60 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 3.7 Operating point without a DC path
    The boosted gates and flying nodes have no DC path, and the operating point did not converge. The configuration sets ``rshunt=1e12`` for every run.
 
+3.8 Delay element slower in the circuit than alone
+   The first RC delay element of the NOR-based clk4ph gave 0.75 ns at the fast corner in the circuit against 0.5 ns alone, because its output inverter was too small for its load. It now has a 1.2 um by 0.6 um output inverter, with the rppd length set again.
+
+3.9 Non-overlapping pair fed one element behind the clock
+   Feeding the NOR pair from a delayed copy of the clock cut the refill kick at the slow corner to about 2 ns, and the flying node reached only 0.79 V. The pair now takes the gated clock directly.
+
+3.10 Slow fall of the 2VDD kick
+   A minimum NOR gate drove 60 fF of pull-down gate, and the input-gate kick fell in 4.7 ns at slow. It is buffered, and the pull-down is driven from the phase three gates after it falls.
+
+3.11 Gated clock from minimum gates
+   About 30 fF of fan-out on the gated clock gave 1 ns of lag at slow. The gated clock now has gates four times the minimum size.
+
+3.12 Wider output-gate reset lost the kick
+   An output-gate reset PMOS (XMRO) of 24 um could not be turned off by its weak gate pull-up, the output kick was lost and VPP stuck at 0.92 V. It went back to 6 um.
+
+3.13 Channel-current figure read zero
+   The kit's model gives the output switch's channel current as a magnitude, so the returned-charge split read 0 %. The sign is now taken from the flying node against VPP.
+
+3.14 Clamp of 20 um a device
+   With two 20 um devices in series VPP was still 39 mV under VDD 0.5 us after VDD settled at slow. They are 30 um each, and the wake bench enables at 1 us.
+
+3.15 Slower plate fall
+   Slowing the plate fall to help the output gate follow the flying node cut the gap from plate fall to reset release to 0.29 ns at fast. It was put back.
+
+3.16 First VPP-low detector
+   The first detector tripped 57 to 119 mV under VDD and drew 2 uA. A 3:1 pair with a 3 Mohm rhigh bias trips 39 to 83 mV under VDD and draws under 1 uA.
+
+3.17 Recover bench stopped in its operating point at sf
+   The recover bench started with VPP set to 1.20 V and EN high, and its operating point did not converge at sf. It now ramps VDD from 0 V with the clock stopped, which reaches the same state, and recovers at sf in 0.41 us after the pause and 0.40 us after the load pulse.
+
+3.18 Extracted pump without its input kick
+   The drawn pump settled at 0.585 V open loop at slow where the schematic gave 1.434 V. The precharge chain of the 2VDD kick driver, minimum inverters into the 40 fF lift capacitor and 13 to 16 fF of drawn wiring, switched late, so the precharge PMOS was still on while the boost plate rose and dumped the boost into VDD. The input-gate kick then peaked at 0.47 V instead of 1.74 V. Four-times inverters in the chain raised the extracted figure to 1.3485 V, still short of 1.40 V (open).
+
+6 Layout
+--------
+
+6.1 Buried layer slivers (NBL.a)
+   The ntap1 PCell draws its own nBuLay, which partly overlapped the one the deck derives from wide n-wells and left slivers under 1 um. The n-well now reaches 1.3 um past every ntap1.
+
+6.2 P+ too far from an n-well tie (LU.a)
+   Long PMOS well groups had one ntap at an end. Ntaps are now placed inside long groups.
+
+6.3 Via4 arrays past their metal
+   Via4 arrays spilled past the Metal5 risers and track ends, and 2 um rails gave 4 by 4 arrays. Risers now cover the track, tracks run 0.7 um past their last riser, and arrays are at most 1.2 um square.
+
+6.4 Thick-oxide boxes too close
+   With the device gap cut to 1 um, neighbouring ThickGateOx boxes were 0.05 um apart. One ThickGateOx now covers neighbouring sg13_hv devices, with 0.4 um before each.
+
+6.5 Bent rppd longer than drawn
+   LVS counts 1.18 um for each bend of an rppd, so a bent 26 um resistor read 26.9 um. Segment lengths are now (l - 1.18 bends)/(bends + 1).
+
+6.6 Ideal wire loads in a drawn schematic
+   LVS refuses ideal capacitors, so the estimated wire loads of pump_core and pump_drv were taken out once the pump was drawn.
+
 4 Benches
 ---------
 
@@ -94,7 +145,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.4 Analysis run twice
    In batch mode ngspice runs a deck's analysis once for the ``run`` in its ``.control`` block and again after the block. On the second pass every ``param`` measure fails with "insertnumber: fails", so the system bench's stored-bit figures were lost a second time, although the first pass had printed them (no wrong bit at tt). Every ``.control`` block now ends with ``quit``, which also halves the CPU time of the benches that have one.
 
-5 Start-up from 0 V (open)
+5 Start-up from 0 V
 --------------------------
 
 5.1 No start with a load at power-up
@@ -103,7 +154,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 5.2 Third attempt: start-up comparator on the regulation divider
    A second cmp_sa compared a tap of vpp_div (VPP x 0.754) with VREF and held the clamp on until VPP was above 0.80 V, a NOR gate released the clamp, and the start-up comparator was clocked only while UP was high. The 10 um clamp was too weak to charge the reservoir against the load (15 uA at VPP = 0.8 V at the slow corner, against the 33 uA that the 24 kohm load draws there), so it was widened to 40 um. Start-up then entered the band at every corner, in 0.41 us (fast) to 2.23 us (slow), and wake, the system bench and the idle current (26.7 uA) still met their rows (``.ci/run`` on commit eca275f). The trip row failed in the same run. Straight on VREF, the start-up comparator's kickback moved the trip mean 3.2 mV up, and one of the 50 slow runs stopped with a time step too small at VREF. Through 107 kohm to VREF the shift was 1.3 mV and one run still stopped. Without a cap at the tap, the start-up comparator's kickback swung the tap by 0.4 V. The attempt was taken out, and the row stays open.
 
-   The next attempt must leave the regulation divider, VREF and the trip bench untouched: a divider and reference of its own for the start-up comparator, each with the 4 pF that the plan asks for on a comparator input, and compensated, so that the reference does not lag VDD at power-up.
+   The next attempt had to leave the regulation divider, VREF and the trip bench untouched: a divider and reference of its own for the start-up comparator, each with the 4 pF that the plan asks for on a comparator input, and compensated, so that the reference does not lag VDD at power-up.
 
 5.3 Trip spread depends on the sample set
    Adding two capacitors to vpp_div changes which random values each of the 50 fixed seeds gives to the comparator, although the capacitors carry no current in the trip bench. With that one change and no start-up comparator, the trip sigma at the slow corner came out at 9.7 mV and mean plus and minus 3 sigma at 1.148 to 1.207 V, outside the 1.155 to 1.205 V row, against 7.2 mV on the sample set of the committed design. The row is met on its fixed samples, but its margin is smaller than the 50-sample figure suggests. The outliers decided in 2.4 to 3.4 ns, so they are offsets and not slow decisions.

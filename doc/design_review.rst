@@ -25,31 +25,31 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks open_loop
      - Boost drivers supplied from VPP, so the output gate peaks near the flying node plus 0.83 VPP. The drivers are sg13_lv, not sg13_hv as planned (Design failures, section 3.1).
      - openloop bench at slow; gate peak in the wake bench
-     - Open. Open-loop VPP is 1.2535 V at slow against 1.40 V, with the output-gate peak at 2.64 V there. The output-gate peak is 2.53 to 2.71 V over the five corners in the wake bench, inside 3.3 V (``.ci/run`` on commit b705722).
+     - Met on the schematic, open on the extracted pump. The settled open-loop VPP is 1.4214 V at slow (``signoff sim`` on commit dfe0ffd) and 1.4581 V with the four-times precharge chain (commit 5cbb399), but 1.3485 V on the extracted pump (commit 5cbb399, Design failures, section 3.18). The output-gate peak is 2.48 to 2.65 V over the five corners in the wake bench and 2.74 V open loop at slow, inside 3.3 V.
    * - R2
      - A gate left high after its kick returns charge from VPP when the plate falls, and VPP is held near VDD.
      - Blocks vpp_low and wake
      - Every gate rests at the lower of its nodes, with reset phases from clk4ph. The output gate also has an NMOS pull-down to the flying node (Design failures, section 3.6).
      - wake bench: returned charge under 1 % of the delivered charge
-     - Open. The wake bench returns 18.7 % (slow) to 27.9 % (fs) of the delivered charge in the worst fired event, 20.3 % at tt, against 1 % (``.ci/run`` on commit b705722). The kick is taken off too slowly against the plate fall.
+     - Open. Through the switch channels 8.4 % (fast) to 41.3 % (slow) of the delivered charge returns in the worst fired event (``signoff sim`` on commit dfe0ffd). See R13.
    * - R3
      - Trip allocation over its own limit: 26.2 mV of 3 sigma at the plan's values.
      - Blocks trip_spread
      - Comparator offset at most 2.8 mV sigma at its input, kickback at most 3 mV.
      - trip bench, 50 samples at slow (row trip_spread)
-     - Met (``.ci/run`` on commit b705722): mean 1.1800 V, sigma 7.2 mV, so 1.1584 to 1.2017 V over 50 samples at slow. Referred to the comparator input by the divider ratio 0.6/1.18, that sigma is 3.7 mV, over the 2.8 mV allocated to the comparator offset.
+     - Met. See R15 for the figures of the redesigned comparator. Referred to the comparator input by the divider ratio 0.6/1.18, the 200-sample sigma of 4.55 mV is 2.3 mV, inside the 2.8 mV allocated.
    * - R4
      - Kickback unequal on the two comparator inputs moves the trip mean 18 mV.
      - Blocks trip_spread and vpp_low
      - 4.5 pF cap_cmim on the divider tap and on VREF inside the comparator.
      - trip bench through 1 kohm, trip_vref0 bench through 0 ohm
-     - Means 1.18004 V (1 kohm) and 1.18093 V (0 ohm) over the 47 of 50 slow samples that finished with VREF through 0 ohm, 0.89 mV apart. Three of those runs stopped with a time step too small. These figures are from a ``make trip-vref0`` run in an earlier session whose commit was not recorded; the bench is outside CI and was not rerun on commit b705722.
+     - Met. Means 1.17863 V through 1 kohm (50 of 50 samples) and 1.17870 V through 0 ohm (49 of 50 samples finished), 0.07 mV apart, at slow (``signoff sim`` of the trip and trip_vref0 benches on commit 0499669, before the trip decks set their chgtol).
    * - R5
      - Input boosts without their own gating cost 50 uA, or leave a branch unrefilled after a skipped slot.
      - Blocks idle_current
      - Each branch's refill is gated by its own last decision, held into the next half period.
      - idle bench at tt; flying-node level before each fired event in the wake bench
-     - Idle current met: 26.6 uA over two whole refresh cycles (2.88 us) at tt. The flying node is 224 mV (fast) to 468 mV (slow) under VDD before the worst fired event, 342 mV at tt, against 30 mV, so refill is open (``.ci/run`` on commit b705722).
+     - Idle current met: 30.29 uA at tt over one refresh cycle (``signoff sim`` on commit dfe0ffd). Refill is open (see R12).
    * - R6
      - Write-margin target with no room for its 50-sample estimate.
      - Blocks write_margin
@@ -79,7 +79,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Blocks startup
      - Hold the clamp on until VPP is near VDD, with a start-up comparator that has a divider and reference of its own, and a clamp wide enough to carry the load at the slow corner. A version that shared the regulation divider and VREF met start-up at every corner but moved the trip, and was taken out (Design failures, section 5.2).
      - startup bench at every corner; trip bench unchanged
-     - Open. The committed design enters the band at 1.1 V only, in 1.065 us (fast) and 2.167 us (fs); at tt, slow and sf VPP stays at 0.35 to 0.45 V (``.ci/run`` on commit b705722). The shared-divider version entered the band in 0.41 to 2.23 us over the five corners (``.ci/run`` on commit eca275f).
+     - Met with the VPP-low detector of R14: 0.095 us (fast) to 0.692 us (slow), 0.269 us at tt (``signoff sim`` on commit dfe0ffd).
 
 2 Review of the first cut
 -------------------------

@@ -2,7 +2,7 @@
 
 lilvpp is a boosted write-wordline generator for a low-voltage ternary CAM on IHP SG13G2. A one-stage, two-branch, gate-boosted sg13_hv NMOS doubler charges a 200 pF reservoir (VPP) from the 0.9 to 1.1 V rail. A rhigh divider and a clocked StrongARM comparator skip whole pump events while VPP is above the 1.18 V trip, so VPP is regulated near 1.20 V. A cross-coupled level shifter and a PMOS driver put VPP on the write wordline of a 16-cell TCAM row.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice with the kit's models. The figures below are from the schematic. Nothing is drawn or extracted yet.
+Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice with the kit's models. The pump (pump_drv and pump_core) is also drawn, by the gdstk script `layout/pump.py` over the kit's PCells, and is DRC and LVS clean. Its extracted netlist does not yet reach the open-loop row, so the whole circuit is still simulated with the pump's schematic, and each figure below says which netlist made it.
 
 ## 1 Block diagram
 
@@ -18,9 +18,11 @@ The blocks are listed in the following table.
 
 | block | function |
 |---|---|
-| clk4ph | Gated non-overlapping phases from CLK: plate, output-gate reset, output kick, input-gate reset and refill kick for each branch, the comparator clock, and the two decision flip-flops |
-| pump_drv | Tapered sg13_lv plate drivers from VDD, and level shifters and kick drivers supplied from VPP |
-| pump_core | Two branches, each a 4 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp |
+| clk4ph | Two cross-coupled NOR gates with RC delay elements (rppd and cap_cmim) in their feedback, giving non-overlapping event windows for the two branches, with the plate, output-gate reset and kick phases nested one element apart, per-branch gating by each branch's own decision, and the comparator clock |
+| pump_drv | Tapered sg13_lv plate drivers from VDD, output-gate kick drivers and reset controls supplied from VPP, and a bootstrapped kick of twice VDD for each input gate, supplied from VDD |
+| pump_core | Two branches, each a 4 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp of two series sg13_lv PMOS, each with its n-well on its own rail |
+| pump | pump_drv and pump_core as one drawn cell |
+| vpp_det | VPP-low detector: a PMOS current comparator of VPP against VDD that holds the clamp on while VPP is 39 to 83 mV or more under VDD, so the generator restarts from any VPP |
 | vpp_res | 200 pF reservoir of 25 cap_cmim units |
 | vpp_div | rhigh divider with ratio 0.6/1.18 and cap_cmim compensation, 4.5 pF at the tap |
 | cmp_sa | StrongARM comparator with SR latch, 4.5 pF on VREF |
@@ -43,7 +45,11 @@ The top level has the following ports.
 | WL | output | VPP | write wordline |
 | VPP | output | 1.14 to 1.26 V | boosted rail |
 
-## 3 Results
+## 3 Power-up
+
+With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.33 us after VDD has settled, and within 12.6 mV by the time the wake bench raises EN at 1 us (wake bench, `signoff sim` on commit dfe0ffd, schematic). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
+
+## 4 Results
 
 All figures below are from the schematic (no layout is drawn or extracted yet) and come from one run, `.ci/run` on commit b705722, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C). That run ended in SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason, so the design is not signed off.
 
@@ -73,9 +79,9 @@ The same run took 1537 s of wall time on 8 cores and 10 558 s of ngspice analysi
 
 The first plot shows the wake from VPP = VDD into the band and the refresh events in regulation; the second shows the wordline on VPP during the write, the match (MATCH high) and the one-bit mismatch (matchline discharged). Both are drawn by `python -m lilvpp.plots` from the system bench's waveforms of the run above.
 
-## 4 Use
+## 5 Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which is installed on the build machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows that are not met yet are listed in `signoff/pending`, and the run then ends in SIGNOFF OPEN.
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, the kit's Python with the klayout module named by `PYTHON_EXE` (with gdstk, for the layout), and `signoff`, the project's sign-off command, which is installed on the build machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows that are not met yet are listed in `signoff/pending`, and the run then ends in SIGNOFF OPEN.
 
 Two commands do everything on a fresh machine:
 
@@ -84,15 +90,16 @@ make        # the whole circuit at tt, then plots of VPP, WL and the matchline i
 make test   # the measurement tests and the lock check
 ```
 
-`make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
+`make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make layout` writes the pump's GDS to `build/gds/` and its picture to `doc/figures/`. Outside CI, `make trip200` runs the trip bench on 200 samples at slow and `make crossings` runs each block's shortest bench at the corner crossings of *Corner crossings*. `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
 
-## 5 Files
+## 6 Files
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file |
-| benches/ | ngspice decks, one a row of the specification, and `cam_decks.py`, which writes `row.sp` and `system.sp` |
+| layout/ | the gdstk script that draws the pump |
+| benches/ | ngspice decks, one a row of the specification, the recovery and timing decks, `cam_decks.py`, which writes `row.sp` and `system.sp`, and the crossings configuration |
 | python/lilvpp/ | measurement of wake, band, ripple, supply current and sigma; table and plot scripts |
-| tests/ | tests of the measurement code on synthetic waveforms |
+| tests/ | tests of the measurement code on synthetic waveforms, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, tables and figures |
+| doc/ | architecture changes, design review, design failures, corner crossings, tables and figures |

@@ -125,7 +125,7 @@ The first cut was measured at every corner on its own benches and on altered cop
      - Blocks trip_spread margin
      - Current-limiting tail (0.7 um by 1 um) for gm/ID near 20 in the input pair, input pair 12 um by 0.75 um, regenerative NMOS 2 um by 0.3 um. The trip decks set chgtol to 0.1 fC (Design failures, section 2.6).
      - trip bench, 50 samples at slow (row trip_spread); ``make trip200`` outside CI
-     - TRIP200_RESULT
+     - Met. On 200 samples at slow no run failed, the mean is 1.17930 V and sigma 4.55 mV, so 1.1656 to 1.1930 V (``make trip200`` on commit 5551d99). The row's own 50 samples give 1.17866 V and 4.70 mV (``signoff sim`` with chgtol of 0.1 fC on commit 0e9a464). The decision takes up to 7.5 ns at slow, against 3 ns before.
    * - R16
      - clk4ph was a line of starved delay taps, which took 4.8 ns of each 10 ns half at slow.
      - Blocks open_loop margin

@@ -51,33 +51,38 @@ With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it b
 
 ## 4 Results
 
-All figures below are from the schematic (no layout is drawn or extracted yet) and come from one run, `.ci/run` on commit b705722, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C). That run ended in SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason, so the design is not signed off.
+The figures below come from one run, `.ci/run` on a clean clone of commit bbe8d2b, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C). The whole circuit ran with the pump's schematic, and the drawn pump's own row with its extracted netlist, as the netlist column says. The run ended in SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason, so the design is not signed off.
 
-| row | limit | figure | status |
-|---|---|---|---|
-| vpp_low | at least 1.14 V | 1.1401 V at every corner: the lowest VPP after band entry is the entry level itself. From 0.15 us after entry to the end of the run, the same waveforms give 1.1775 V at tt and 1.1735 V at fast, the lowest (read off system.txt by a short script, not by the row) | met |
-| vpp_high | at most 1.26 V | 1.1983 V at tt; 1.2011 V at fast, the worst | met |
-| function_tt | 0 errors | 0 at tt (16 ternary cells written, a match and a one-bit mismatch searched) | met |
-| function | 0 errors | 0 at all five corners; write 77 ps (fast) to 532 ps (slow), matchline sense margin 0.62 V (slow) to 1.10 V | met |
-| wake | at most 3.0 us | 0.227 us at tt; 0.055 us (fast) to 1.021 us (slow) | met |
-| startup | at most 3.0 us | 1.065 us at fast and 2.167 us at fs; no entry into the band at tt, slow and sf (VPP stays at 0.35 to 0.45 V) | pending: the pump does not start from 0 V at 0.9 and 1.0 V (Design failures, section 5) |
-| open_loop | at least 1.40 V at slow | 1.2535 V at slow | pending: refill and transfer windows short at the slow corner; drawn core not built |
-| trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | mean 1.1800 V, sigma 7.2 mV, 1.1584 to 1.2017 V | met (see trip_spread_margin in `signoff/pending`) |
-| write_margin | sigma over mean at most 0.2, 50 samples at slow | 0.0367 (mean 0.400 V, sigma 14.7 mV) | met |
-| write_margin_sign | mean at least 0 V | 0.400 V | met |
-| idle_current | at most 35 uA at tt | 26.6 uA over two whole refresh cycles | met |
-| efficiency (stretch) | at least 50 % at tt | 31.4 % | missed, stretch row (design review, R8) |
-| model_wake | at most 15 % | none | pending: the model is not built |
-| ctrl_bench, ctrl_reset | 0 failures, 0 unknowns | none | pending: vpp_ctrl is not built |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | none | pending: vpp_ctrl has not been through the flow |
+| row | limit | figure | netlist | status |
+|---|---|---|---|---|
+| vpp_low | at least 1.14 V | 1.1400 V (slow) to 1.1402 V, the band-entry level itself. The regulated minimum, from the first skipped event to the end, is 1.1751 V (fast) to 1.1822 V (sf), 1.1793 V at tt | schematic | met |
+| vpp_high | at most 1.26 V | 1.2042 V (sf) to 1.2148 V (fast), 1.2080 V at tt | schematic | met |
+| function_tt | 0 errors | 0 at tt | schematic | met |
+| function | 0 errors | 0 at all five corners; write 77 ps (fast) to 527 ps (slow), matchline sense margin 0.62 V (slow) to 1.10 V | schematic | met |
+| wake | at most 3.0 us | 0.179 us at tt; 0.049 us (fs) to 0.450 us (slow) | schematic | met |
+| startup | at most 3.0 us | 0.267 us at tt; 0.087 us (fast) to 0.641 us (slow) | schematic | met |
+| open_loop | at least 1.40 V at slow | 1.4581 V settled, drift -1.4 mV/us | schematic | met |
+| open_loop, drawn pump | at least 1.40 V at slow | 1.3485 V settled, drift -9.5 mV/us (`signoff sim signoff/pump.toml openloop --corner slow` on commit 5cbb399) | extracted | pending |
+| trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | mean 1.1787 V, 1.1645 to 1.1928 V; on 200 samples 1.1656 to 1.1930 V with no failed run (`make trip200` on commit 5551d99) | schematic | met |
+| write_margin | sigma over mean at most 0.2, 50 samples at slow | 0.0367 | schematic | met |
+| write_margin_sign | mean at least 0 V | 0.400 V | schematic | met |
+| idle_current | at most 35 uA at tt | 33.8 uA over two whole refresh cycles | schematic | met |
+| efficiency (stretch) | at least 50 % at tt | 32.2 % | schematic | missed, stretch row (design review, R8) |
+| model_wake, ctrl_bench, ctrl_reset, flow rows | | none | | pending: the model and vpp_ctrl are not built |
 
-The same run took 1537 s of wall time on 8 cores and 10 558 s of ngspice analysis time over all benches; the system bench took 606 s at tt.
+The wake bench also prints the pump's own figures. The delivered current at VPP = VDD is 157 uA at tt and 83 uA (slow) to 302 uA (fs). The output-gate peak is 2.50 to 2.67 V and the input-gate peak 2.42 to 2.90 V, inside the 3.3 V rating. Two pump figures are still open: the charge returned from VPP through the output switches (8.8 % at fast to 37.8 % at slow, against 1 %) and the refill of the flying node at the slow corner (design review, R12 and R13).
+
+Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.07 to 0.52 us at every corner (`signoff sim` of the recover bench at tt, slow, fast and fs on commit dfe0ffd and at sf on the VDD-ramp version of commit 5551d99).
+
+The same run took WALLTIME of wall time on 8 cores; the system bench took SYSCPU s of ngspice analysis time at tt.
 
 ![VPP in the system bench at tt](doc/figures/system_vpp.png)
 
 ![WL, matchline and MATCH during the write and the two searches at tt](doc/figures/system_wl_ml.png)
 
-The first plot shows the wake from VPP = VDD into the band and the refresh events in regulation; the second shows the wordline on VPP during the write, the match (MATCH high) and the one-bit mismatch (matchline discharged). Both are drawn by `python -m lilvpp.plots` from the system bench's waveforms of the run above.
+![The drawn pump](doc/figures/pump_layout.png)
+
+The first plot shows the wake from VPP = VDD into the band and the refresh events in regulation, and the second the wordline on VPP during the write, the match (MATCH high) and the one-bit mismatch (matchline discharged). Both were drawn by `python -m lilvpp.plots` from the system bench's waveforms at tt of `.ci/run` on commit b705722, before the redesign, and were not drawn again. The third is the layout of the pump, drawn by `make layout`, with branch A on the left and branch B mirrored on the right.
 
 ## 5 Use
 

@@ -69,7 +69,7 @@ The change above was reviewed by a reviewer with no part in it, working from the
      - PMOS precharge bootstrapped from the storage node, storage capacitor at least eight times its load, drivers gated with their branch, input-gate peak printed by the wake bench (section 1.1).
    * - Transfer window at slow
      - With five or six gaps of 0.5 ns at fast in one 10 ns half, a starved-inverter element (3.5 times slower at slow) leaves 0.75 ns of transfer window at slow, and an rhigh and cap_cmim element leaves 3.5 ns. An sg13_hv driver at the slow corner adds 1.2 to 3 ns of skew.
-     - RC delay elements, gaps measured at the switch gates at fast, fs and slow, input-gate reset timed from the driver's output (section 1.5). Rows of the project's own configuration hold the window at slow and the gaps at fast.
+     - RC delay elements, gaps measured at the switch gates at fast, fs and slow by a timing bench, input-gate reset timed from the driver's output (section 1.5). signoff cannot hold a bench without a locked row, so the timing figures are listed in the pending list rather than gated.
    * - Returned-charge limit eased
      - The change set 2 % where the plan's R2 sets 1 %.
      - The limit stays at 1 % under the new definition, with the old figure printed beside it (section 1.2).

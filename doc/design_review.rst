@@ -118,7 +118,7 @@ The first cut was measured at every corner on its own benches and on altered cop
      - Below about 0.7 V the VPP-supplied drivers cannot drive the switches, so the pump never restarted after power-up with EN high, a load pulse or a stopped clock.
      - Blocks startup
      - vpp_det, a PMOS current comparator of VPP against VDD with its own 3 Mohm bias, holds the clamp on while VPP is 39 to 83 mV under VDD (slow to fast) with EN high. It draws 0.47 uA from VDD and 0.33 uA from VPP at tt.
-     - startup bench at every corner; recover bench (clock pause of 2.5 us, then 500 uA for 0.5 us) with goals of 3 us
+     - startup bench at every corner (row startup); recover bench (clock pause of 2.5 us, then 500 uA for 0.5 us), held to 3 us at every corner by ``.ci/run``, because signoff runs no bench without a row
      - Start-up met at every corner: 0.095 us (fast) to 0.692 us (slow). Recovery 0.087 to 0.521 us after the clock pause and 0.067 to 0.522 us after the load pulse at tt, slow, fast and fs; the sf run did not converge in its operating point (``signoff sim`` on commit dfe0ffd). The recover bench now starts from a VDD ramp (see recover_sf in the pending list).
    * - R15
      - Trip sigma 7.8 mV on 200 samples at slow, about 1 mV of margin, and 2 of 200 runs stopped with a time step too small.
@@ -130,7 +130,7 @@ The first cut was measured at every corner on its own benches and on altered cop
      - clk4ph was a line of starved delay taps, which took 4.8 ns of each 10 ns half at slow.
      - Blocks open_loop margin
      - Two cross-coupled NOR gates with two RC delay elements (rppd and cap_cmim, 2.4 times slower at slow than at fast) in each feedback path, phases nested one element apart, per-branch gating kept.
-     - timing bench at every corner, goals of 0.5 ns for the smallest gap and 4 ns for the transfer window
+     - timing bench at fast, fs and slow against 0.5 ns for the smallest gap and 4 ns for the transfer window, outside the sign-off run (timing_rows in the pending list)
      - Smallest gap 0.5005 ns at fast and 0.581 ns at fs; transfer window 7.30 ns at fast but 3.84 ns at slow against 4 ns, and the input-gate reset comes on about 0.1 ns before the plate rises at slow (``signoff sim`` on commit dfe0ffd). Open (timing_slow).
    * - R17
      - system.vpp_min_v is the band-entry level itself.

@@ -119,7 +119,7 @@ The first cut was measured at every corner on its own benches and on altered cop
      - Blocks startup
      - vpp_det, a PMOS current comparator of VPP against VDD with its own 3 Mohm bias, holds the clamp on while VPP is 39 to 83 mV under VDD (slow to fast) with EN high. It draws 0.47 uA from VDD and 0.33 uA from VPP at tt.
      - startup bench at every corner (row startup); recover bench (clock pause of 2.5 us, then 500 uA for 0.5 us), held to 3 us at every corner by ``.ci/run``, because signoff runs no bench without a row
-     - Start-up met at every corner: 0.095 us (fast) to 0.692 us (slow). Recovery 0.087 to 0.521 us after the clock pause and 0.067 to 0.522 us after the load pulse at tt, slow, fast and fs; the sf run did not converge in its operating point (``signoff sim`` on commit dfe0ffd). The recover bench now starts from a VDD ramp (see recover_sf in the pending list).
+     - Start-up met at every corner: 0.095 us (fast) to 0.692 us (slow). Recovery met at every corner once the recover bench started from a VDD ramp (Design failures, section 3.17): 0.098 to 0.460 us after the clock pause and 0.067 to 0.462 us after the load pulse, with VPP at its lowest 0.77 V at slow after the clock restarts (recovery step of ``.ci/run`` on commit 13e9914). Start-up in the CI run on commit bbe8d2b: 0.087 us (fast) to 0.641 us (slow).
    * - R15
      - Trip sigma 7.8 mV on 200 samples at slow, about 1 mV of margin, and 2 of 200 runs stopped with a time step too small.
      - Blocks trip_spread margin

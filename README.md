@@ -72,7 +72,7 @@ The figures below come from one run, `.ci/run` on a clean clone of commit bbe8d2
 
 The wake bench also prints the pump's own figures. The delivered current at VPP = VDD is 157 uA at tt and 83 uA (slow) to 302 uA (fs). The output-gate peak is 2.50 to 2.67 V and the input-gate peak 2.42 to 2.90 V, inside the 3.3 V rating. Two pump figures are still open: the charge returned from VPP through the output switches (8.8 % at fast to 37.8 % at slow, against 1 %) and the refill of the flying node at the slow corner (design review, R12 and R13).
 
-Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.07 to 0.52 us at every corner (`signoff sim` of the recover bench at tt, slow, fast and fs on commit dfe0ffd and at sf on the VDD-ramp version of commit 5551d99).
+Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.067 us (fs) to 0.460 us (slow), schematic (the recovery step of `.ci/run`, run alone on a clean clone of commit 13e9914).
 
 The same run took WALLTIME of wall time on 8 cores; the system bench took SYSCPU s of ngspice analysis time at tt.
 

@@ -11,7 +11,7 @@ import os
 import re
 import sys
 
-from lilvpp.measure import MeasureError, number
+from lilvpp.measure import MeasureError, named_numbers, number
 
 
 def read_figures(path):
@@ -56,12 +56,7 @@ def main(argv=None):
     parser.add_argument("--max", action="append", required=True, help="NAME=LIMIT")
     args = parser.parse_args(argv)
     try:
-        bounds = []
-        for item in args.max:
-            name, _, limit = item.partition("=")
-            if not name or not limit:
-                raise MeasureError(f"--max takes NAME=LIMIT, not {item!r}")
-            bounds.append((name, number(limit)))
+        bounds = named_numbers(args.max, "--max takes NAME=LIMIT")
     except MeasureError as error:
         print(f"bounds: {error}", file=sys.stderr)
         return 2

@@ -29,6 +29,17 @@ def number(text):
     return float(match[1]) * SCALES[match[2]]
 
 
+def named_numbers(items, usage):
+    """NAME=NUMBER arguments as (name, value) pairs."""
+    pairs = []
+    for item in items:
+        name, _, value = item.partition("=")
+        if not name or not value:
+            raise MeasureError(f"{usage}, not {item!r}")
+        pairs.append((name, number(value)))
+    return pairs
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file holding the named vectors, in that order: time and one list a name."""
     if not os.path.exists(path):
@@ -351,12 +362,7 @@ def settle_figures(args):
 def recover_figures(args):
     time, values = read_wrdata(_run_file(args.file), [args.signal])
     signal = values[args.signal]
-    moments = []
-    for item in args.after:
-        name, _, moment = item.partition("=")
-        if not name or not moment:
-            raise MeasureError(f"--after takes NAME=TIME, not {item!r}")
-        moments.append((name, number(moment)))
+    moments = named_numbers(args.after, "--after takes NAME=TIME")
     missing = 0
     for name, moment in moments:
         entry = band_entry(time, signal, moment, args.low, args.high, number(args.hold))

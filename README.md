@@ -74,7 +74,7 @@ The wake bench also prints the pump's own figures. The delivered current at VPP 
 
 Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.067 us (fs) to 0.460 us (slow), schematic (the recovery step of `.ci/run`, run alone on a clean clone of commit 13e9914).
 
-The same run took WALLTIME of wall time on 8 cores; the system bench took SYSCPU s of ngspice analysis time at tt.
+The same run took 3103 s of wall time on 8 cores, with the two configurations run one after the other and without the recovery step, and 9506 s of ngspice analysis time over all benches. The system bench took 756 s at tt. `.ci/run` now runs both configurations and the recovery step side by side.
 
 ![VPP in the system bench at tt](doc/figures/system_vpp.png)
 

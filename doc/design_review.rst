@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - CI time
      - System bench kept to about 2.2 us simulated, mismatch only on the trip and write-margin rows.
      - .ci/run prints each bench's CPU time and the wall time
-     - Over the plan's 5 CPU minutes a corner for the system bench: 606 s at tt and 580 to 710 s over the five corners, with eight runs sharing the cores. The whole CI run took 1537 s of wall time on 8 cores and 10 558 s of ngspice analysis time, 3647 s of it in the five start-up runs of 3.5 us (``.ci/run`` on commit b705722). Ending every ``.control`` block with ``quit`` halved the benches' time (Design failures, section 4.4). A 0.5 ns step limit saved about 8 % and moved the wake time by 8 % at tt, and the KLU solver gave the same figures with no gain on the start-up bench; neither was taken.
+     - The system bench takes 756 s of analysis time at tt, over the plan's 5 CPU minutes. ``.ci/run`` on a clean clone of commit bbe8d2b took 3103 s of wall time on 8 cores and 9506 s of ngspice analysis time, with the drawn pump's extracted open loop (945 s) and the planted clock-generator fault (676 s) each a single run after the configuration's other benches. The wake and start-up benches stop once their figure is decided. ``.ci/run`` now runs the two configurations and the recovery step side by side; that arrangement was not timed in a whole run.
    * - R8
      - Efficiency stretch row out of reach with the plan's allocations.
      - Minor

@@ -232,7 +232,7 @@ def system_deck():
     at = Times(start_ns)
     lines = head("system.sp", "system: whole circuit, wake, load steps, ternary write and two searches",
                  "lilvpp with its TCAM row at every step")
-    blocks = ("clk4ph", "pump_drv", "pump_core", "vpp_res", "vpp_div", "cmp_sa", "lvl_shift", "wl_drv", "vpp_det",
+    blocks = ("clk4ph", "pump_drv", "pump_core", "pump", "vpp_res", "vpp_div", "cmp_sa", "lvl_shift", "wl_drv", "vpp_det",
               "lilvpp", "tcam16t", "tcam_col", "tcam_row")
     lines += [f".include ../cells/{name}.spice" for name in blocks]
     lines += title("Supplies, clock, enable and reference")

@@ -6,6 +6,7 @@ efficiency: VPP output power over all VDD power at 50 uA
 .include ../cells/clk4ph.spice
 .include ../cells/pump_drv.spice
 .include ../cells/pump_core.spice
+.include ../cells/pump.spice
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
@@ -34,7 +35,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 * Analysis
 * ==============================================================================
-.save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
+.save v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
 .tran 0.1n 2u
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
@@ -42,7 +43,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * that CI reports, which batch mode prints only at its own end.
 .control
 run
-wrdata efficiency.txt v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
+wrdata efficiency.txt v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
 rusage time totiter
 quit
 .endc

@@ -6,6 +6,7 @@ idle: VDD current with no load over whole refresh cycles
 .include ../cells/clk4ph.spice
 .include ../cells/pump_drv.spice
 .include ../cells/pump_core.spice
+.include ../cells/pump.spice
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
@@ -38,7 +39,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 * Analysis
 * ==============================================================================
-.save v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
+.save v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
 .ic v(vpp)=1.1785
 .tran 0.1n 3.5u
 
@@ -47,7 +48,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * that CI reports, which batch mode prints only at its own end.
 .control
 run
-wrdata idle.txt v(vpp) i(VDD) v(xgen.dpa) v(xgen.dpb)
+wrdata idle.txt v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
 rusage time totiter
 quit
 .endc

@@ -6,6 +6,7 @@ openloop: pump with gating held on at 50 uA
 .include ../cells/clk4ph.spice
 .include ../cells/pump_drv.spice
 .include ../cells/pump_core.spice
+.include ../cells/pump.spice
 .include ../cells/vpp_res.spice
 
 * ==============================================================================
@@ -26,9 +27,7 @@ RENH vpp     enh 10k
 * Pump
 * ==============================================================================
 XCLK  clk en up cmpck pa pb oa ob ra rb ia ib ja jb vdd 0 clk4ph
-XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
-+     vdd vpp 0 pump_drv
-XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vpp 0 pump_core
+XPUMP pa pb oa ob ra rb ia ib ja jb enh vdd vpp 0 fa fb goa gob gia gib pump
 XRES  vpp 0 vpp_res
 CCMP  cmpck 0 20f $ comparator clock gates
 ILOAD vpp 0 pwl(0 0 20n 0 20.1n 50u)
@@ -36,12 +35,12 @@ ILOAD vpp 0 pwl(0 0 20n 0 20.1n 50u)
 * ==============================================================================
 * Analysis
 * ==============================================================================
-.save v(vpp) v(xcore.xa.go) v(xcore.xb.go) i(VDD)
+.save v(vpp) v(goa) v(gob) i(VDD)
 .ic v(vpp)=1.50
 .tran 0.1n 2.5u
 
-.meas tran gate_peak_a max v(xcore.xa.go) from=2.0u to=2.5u
-.meas tran gate_peak_b max v(xcore.xb.go) from=2.0u to=2.5u
+.meas tran gate_peak_a max v(goa) from=2.0u to=2.5u
+.meas tran gate_peak_b max v(gob) from=2.0u to=2.5u
 .meas tran gate_peak_v param='max(gate_peak_a, gate_peak_b)'
 .meas tran idd_avg     avg i(VDD)         from=2.0u to=2.5u
 .meas tran idd_ua      param='-idd_avg*1e6'

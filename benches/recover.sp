@@ -6,6 +6,7 @@ recover: return into the band after a clock pause and a load pulse
 .include ../cells/clk4ph.spice
 .include ../cells/pump_drv.spice
 .include ../cells/pump_core.spice
+.include ../cells/pump.spice
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice

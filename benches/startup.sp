@@ -6,6 +6,7 @@ startup: power-up from 0 V with enable high to band entry
 .include ../cells/clk4ph.spice
 .include ../cells/pump_drv.spice
 .include ../cells/pump_core.spice
+.include ../cells/pump.spice
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice

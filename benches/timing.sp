@@ -6,6 +6,7 @@ timing: event order and gaps at the switch gates of branch A
 .include ../cells/clk4ph.spice
 .include ../cells/pump_drv.spice
 .include ../cells/pump_core.spice
+.include ../cells/pump.spice
 .include ../cells/vpp_res.spice
 
 * ==============================================================================
@@ -21,9 +22,7 @@ RUP  vdd     up 10k
 RENH vpp     enh 10k
 
 XCLK  clk en up cmpck pa pb oa ob ra rb ia ib ja jb vdd 0 clk4ph
-XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
-+     vdd vpp 0 pump_drv
-XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vpp 0 pump_core
+XPUMP pa pb oa ob ra rb ia ib ja jb enh vdd vpp 0 fa fb goa gob gia gib pump
 XRES  vpp 0 vpp_res
 CCMP  cmpck 0 20f $ comparator clock gates
 ILOAD vpp 0 50u
@@ -34,24 +33,24 @@ ILOAD vpp 0 50u
 * The event of A after the CLK rise at 82 ns, from the fall of its refill kick
 * to the next refill kick. Levels are 10 % and 90 % of each swing, and half of
 * VPP for the reset controls.
-.save v(kia) v(ria) v(dpa) v(roa) v(koa)
+.save v(xpump.kia) v(xpump.ria) v(xpump.dpa) v(xpump.roa) v(xpump.koa)
 .ic v(vpp)=1.20
 .tran 0.1n 110n
 
-.meas tran kick_in_fall when v(kia)=0.2  fall=1 td=75n
-.meas tran reset_in_on  when v(ria)=0.6  rise=1 td=75n
-.meas tran plate_rise   when v(dpa)=0.1  rise=1 td=80n
-.meas tran plate_top    when v(dpa)=0.8  rise=1 td=75n
-.meas tran reset_out_off when v(roa)=0.6 fall=1 td=75n
-.meas tran kick_rise    when v(koa)=0.12 rise=1 td=75n
-.meas tran kick_top     when v(koa)=1.08 rise=1 td=75n
-.meas tran kick_drop    when v(koa)=1.08 fall=1 td=85n
-.meas tran kick_fall    when v(koa)=0.12 fall=1 td=85n
-.meas tran reset_out_on when v(roa)=0.6  rise=1 td=85n
-.meas tran plate_drop   when v(dpa)=0.8  fall=1 td=85n
-.meas tran plate_fall   when v(dpa)=0.1  fall=1 td=85n
-.meas tran reset_in_off when v(ria)=0.6  fall=1 td=85n
-.meas tran kick_in_rise when v(kia)=0.2  rise=1 td=90n
+.meas tran kick_in_fall when v(xpump.kia)=0.2  fall=1 td=75n
+.meas tran reset_in_on  when v(xpump.ria)=0.6  rise=1 td=75n
+.meas tran plate_rise   when v(xpump.dpa)=0.1  rise=1 td=80n
+.meas tran plate_top    when v(xpump.dpa)=0.8  rise=1 td=75n
+.meas tran reset_out_off when v(xpump.roa)=0.6 fall=1 td=75n
+.meas tran kick_rise    when v(xpump.koa)=0.12 rise=1 td=75n
+.meas tran kick_top     when v(xpump.koa)=1.08 rise=1 td=75n
+.meas tran kick_drop    when v(xpump.koa)=1.08 fall=1 td=85n
+.meas tran kick_fall    when v(xpump.koa)=0.12 fall=1 td=85n
+.meas tran reset_out_on when v(xpump.roa)=0.6  rise=1 td=85n
+.meas tran plate_drop   when v(xpump.dpa)=0.8  fall=1 td=85n
+.meas tran plate_fall   when v(xpump.dpa)=0.1  fall=1 td=85n
+.meas tran reset_in_off when v(xpump.ria)=0.6  fall=1 td=85n
+.meas tran kick_in_rise when v(xpump.kia)=0.2  rise=1 td=90n
 
 .meas tran gap_reset_in_ns  param='(reset_in_on - kick_in_fall)*1e9'
 .meas tran gap_plate_ns     param='(plate_rise - reset_in_on)*1e9'

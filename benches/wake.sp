@@ -6,6 +6,7 @@ wake: enable with VPP at VDD to band entry at 50 uA
 .include ../cells/clk4ph.spice
 .include ../cells/pump_drv.spice
 .include ../cells/pump_core.spice
+.include ../cells/pump.spice
 .include ../cells/vpp_res.spice
 .include ../cells/vpp_div.spice
 .include ../cells/cmp_sa.spice
@@ -34,11 +35,9 @@ ILOAD vpp 0 pwl(0 0 100n 50u)
 * Generator
 * ==============================================================================
 * The blocks are wired as in lilvpp, with a 0 V probe between the pump and VPP
-* so that the charge each event returns from VPP can be read.
+* that reads the pump's net output, its VPP-side drivers included.
 XCLK  clk en up cmpck pa pb oa ob ra rb ia ib ja jb vdd 0 clk4ph
-XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
-+     vdd vpp 0 pump_drv
-XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vppc 0 pump_core
+XPUMP pa pb oa ob ra rb ia ib ja jb enh vdd vppc 0 fa fb goa gob gia gib pump
 VIPP  vppc vpp 0
 XRES  vpp 0 vpp_res
 XDIV  vpp vfb 0 vpp_div
@@ -60,10 +59,10 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 * Analysis
 * ==============================================================================
-* Channel currents of the output switches, apart from the displacement
-* current that the probe VIPP also carries
-.save v(vpp) i(VIPP) @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids]
-+ v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go) v(xcore.xa.gi) v(xcore.xb.gi)
+* The flying nodes and switch gates are the pump's probe ports. The returned
+* charge needs the switches' channel currents, which the extracted pump does
+* not name, so the charge bench reads it on the schematic.
+.save v(vpp) i(VIPP) v(fa) v(fb) v(xpump.dpa) v(xpump.dpb) v(goa) v(gob) v(gia) v(gib)
 .tran 0.1n 4.4u
 
 * The run stops 0.6 us after VPP first passes 1.19 V, which leaves the band
@@ -81,7 +80,7 @@ if time[length(time)-1] < 4.39u
   stop when time > $&tend
   resume
 end
-wrdata wake.txt v(vpp) i(VIPP) @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids] v(xcore.xa.f) v(xcore.xb.f) v(dpa) v(dpb) v(xcore.xa.go) v(xcore.xb.go) v(xcore.xa.gi) v(xcore.xb.gi)
+wrdata wake.txt v(vpp) i(VIPP) v(fa) v(fb) v(xpump.dpa) v(xpump.dpb) v(goa) v(gob) v(gia) v(gib)
 rusage time totiter
 quit
 .endc

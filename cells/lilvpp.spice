@@ -12,9 +12,7 @@ XCLK  CLK EN UP CMPCK PA PB OA OB RA RB IA IB JA JB VDD VSS clk4ph
 * ------------------------------------------------------------------------------
 * Drivers and pump
 * ------------------------------------------------------------------------------
-XDRV  PA PB OA OB RA RB IA IB JA JB DPA DPB KOA KOB ROA ROB KIA KIB RIA RIB
-+     VDD VPP VSS pump_drv
-XCORE DPA DPB KOA KOB ROA ROB KIA KIB RIA RIB ENH VDD VPP VSS pump_core
+XPUMP PA PB OA OB RA RB IA IB JA JB ENH VDD VPP VSS FA FB GOA GOB GIA GIB pump
 XRES  VPP VSS vpp_res
 
 * ------------------------------------------------------------------------------

@@ -3,8 +3,11 @@
 * ==============================================================================
 
 .subckt pump_core DPA DPB KOA KOB ROA ROB KIA KIB RIA RIB ENH VDD VPP VSS
-XA DPA KOA ROA KIA RIA VDD VPP VSS pump_core_branch
-XB DPB KOB ROB KIB RIB VDD VPP VSS pump_core_branch
++ FA FB GOA GOB GIA GIB
+* FA to GIB, the flying nodes and switch gates, are ports only so that the
+* benches can read them by one name in the schematic and the extracted pump.
+XA DPA KOA ROA KIA RIA VDD VPP VSS FA GOA GIA pump_core_branch
+XB DPB KOB ROB KIB RIB VDD VPP VSS FB GOB GIB pump_core_branch
 
 * ------------------------------------------------------------------------------
 * Standby clamp
@@ -17,7 +20,7 @@ XMCD CM  ENH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=3
 XMCP VPP ENH CM  VPP sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u
 .ends pump_core
 
-.subckt pump_core_branch DP KO RO KI RI VDD VPP VSS
+.subckt pump_core_branch DP KO RO KI RI VDD VPP VSS F GO GI
 
 * ------------------------------------------------------------------------------
 * Flying capacitor

@@ -148,11 +148,10 @@ STAGES = {
 
 # Row of one branch, left to right: groups of one well or substrate. Each level
 # shifter sits with its kick or reset stage between their own VDD and VPP wells,
-# which keeps the nets of its weak VPP keepers short.
+# which keeps the nets of its weak VPP keepers short. The stages supplied from
+# VPP sit right of the core, because every femtofarad that they charge each
+# event is taken from the pump's own output.
 ROW = [
-    ("VDD",  ["LO.PI", "ntap"]),
-    ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap"]),
-    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap"]),
     ("VDD",  ["H.P1", "H.P2", "H.P3", "H.P4", "HQ3.P", "HQ.PA", "HQ.PB", "HQ1.P", "HQ2.P", "ntap"]),
     ("sub",  ["tap", "H.N1", "H.N2", "H.N3", "H.N4", "HQ3.N", "HQ.NA", "HQ.NB", "HQ1.N", "HQ2.N", "tap",
               "H.NG", "ring:H.MD", "tap"]),
@@ -160,16 +159,19 @@ ROW = [
     ("H.ST", ["H.PG", "ntap"]),
     ("VDD",  ["H.KP", "ntap"]),
     ("sub",  ["tap", "H.KN", "tap", "HKD.N", "HKD.R", "HKD.NO", "HJI.N", "HJK.NA", "HJK.NB", "tap"]),
-    ("VDD",  ["HKD.P", "HKD.PO", "HJI.P", "HJK.PA", "HJK.PB", "ntap", "LR.PI"]),
-    ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap"]),
-    ("VPP",  ["LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2", "LJ.P1"]),
-    ("sub",  ["tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
-    ("VDD",  ["LJ.PI", "ntap", "DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap"]),
+    ("VDD",  ["HKD.P", "HKD.PO", "HJI.P", "HJK.PA", "HJK.PB", "ntap", "DRV.P1", "DRV.P2", "DRV.P3", "ntap",
+              "DRV.P4", "ntap"]),
     ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
     ("sub",  ["tap", "ring:X.MND", "ring:X.MI", "ring:X.MO", "tap"]),
     ("X.GI", ["ntap", "X.MRI", "X.PRI"]),
     ("sub",  ["tap", "X.NRI", "X.NRC", "tap"]),
     ("X.GO", ["X.PRC", "X.MRO", "ntap"]),
+    ("VDD",  ["LO.PI", "ntap"]),
+    ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap"]),
+    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap", "LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2",
+              "LJ.P1"]),
+    ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
+    ("VDD",  ["LR.PI", "ntap", "LJ.PI", "ntap"]),
 ]
 
 # Between the mirrored branches
@@ -184,6 +186,8 @@ CAP_SPACE = 3.0
 
 GLOBAL = ["VSS", "VDD", "VPP", "ENH"]
 INPUTS = ["P", "O", "I", "R", "J"]
+# Flying nodes and switch gates, ports for the benches only
+PROBES = ["X.F", "X.GO", "X.GI"]
 # Supplies, then the kicked nets on rows of their own above the packed rows, away
 # from the weakly driven reset controls (RO, RI) that they would couple into.
 WIDE = {"VSS": 2.0, "VDD": 2.0, "VPP": 2.0, "X.GI": 0.4, "X.GO": 0.4, "KI": 0.6, "KO": 0.6,
@@ -577,10 +581,11 @@ def build():
     # port labels
     labels = [(net, spans[net][0]) for net in GLOBAL[:3]]
     labels += [("ENH", x) for x, _, net in shifted if net == "ENH"][:1]
-    for net in INPUTS:
-        labels += [(net + "A", spans[net][0]), (net + "B", 2 * middle - spans[net][0])]
-    for name, x in labels:
-        net = name if name in heights else name[:-1]
+    labels = [(name, name, x) for name, x in labels]
+    for net in INPUTS + PROBES:
+        port = net.split(".")[-1]
+        labels += [(port + "A", net, spans[net][0]), (port + "B", net, 2 * middle - spans[net][0])]
+    for name, net, x in labels:
         pump.add(gdstk.Label(name, (x, heights[net]), layer=TEXT[4][0], texttype=TEXT[4][1]))
     library.add(pump)
     return library

@@ -346,8 +346,8 @@ def pump_record(step=0.1e-9, stop=2e-6):
     gate_b = [3.0 if level else 1.0 for level in plate_b]
     input_a = [1.0 if level else 2.2 for level in plate_a]
     input_b = [1.0 if level else 2.25 for level in plate_b]
-    return [time, vpp, probe, magnitude_a, magnitude_b, fly_a, fly_b, plate_a, plate_b, gate_a, gate_b,
-            input_a, input_b]
+    return [time, vpp, probe, fly_a, fly_b, plate_a, plate_b, gate_a, gate_b, input_a, input_b,
+            magnitude_a, magnitude_b]
 
 
 def figures(text):
@@ -357,7 +357,7 @@ def figures(text):
 def test_pump_command(tmp_path, capsys, monkeypatch):
     write(tmp_path / "wake.txt", pump_record())
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
-    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n"]) == 0
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n", "--channel"]) == 0
     out = figures(capsys.readouterr().out)
     assert out["wake_us"] == pytest.approx(1.0, abs=1e-4)
     assert out["standby_deficit_mv"] == pytest.approx(20.0, abs=0.01)
@@ -378,11 +378,11 @@ def test_pump_command(tmp_path, capsys, monkeypatch):
 def test_pump_command_sign_of_the_channel(tmp_path, capsys, monkeypatch):
     # with the flying nodes always above VPP, the back pulses count as delivery and nothing returns
     columns = pump_record()
-    columns[5] = [2.0 if value == 0.9 else value for value in columns[5]]
-    columns[6] = [2.0 if value == 0.9 else value for value in columns[6]]
+    columns[3] = [2.0 if value == 0.9 else value for value in columns[3]]
+    columns[4] = [2.0 if value == 0.9 else value for value in columns[4]]
     write(tmp_path / "wake.txt", columns)
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
-    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n"]) == 0
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n", "--channel"]) == 0
     out = figures(capsys.readouterr().out)
     assert out["returned_pct"] == 0
     assert out["returned_total_pct"] == pytest.approx(100 * 0.108 / 2.1, rel=0.06)
@@ -392,6 +392,24 @@ def test_pump_command_fails_on_missing_columns(tmp_path, monkeypatch):
     write(tmp_path / "wake.txt", pump_record()[:9])
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
     assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u"]) == 2
+
+
+def test_pump_command_without_channel_currents(tmp_path, capsys, monkeypatch):
+    # a record of the ports alone: every figure but the returned charge
+    write(tmp_path / "wake.txt", pump_record()[:11])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--settle", "20n"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["wake_us"] == pytest.approx(1.0, abs=1e-4)
+    assert out["fly_deficit_mv"] == pytest.approx(20.0)
+    assert out["ipump_vdd_ua"] == pytest.approx(199.2, rel=0.01)
+    assert "returned_pct" not in out and "returned_total_pct" not in out
+
+
+def test_pump_command_with_channel_asked_but_missing(tmp_path, monkeypatch):
+    write(tmp_path / "wake.txt", pump_record()[:11])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["pump", str(tmp_path / "wake.txt"), "--start", "0.1u", "--channel"]) == 2
 
 
 # Settled level and recovery
@@ -415,6 +433,49 @@ def test_settled_window_must_fit_twice():
     time = [n * 1e-9 for n in range(801)]
     with pytest.raises(measure.MeasureError):
         measure.settled(time, [1.0] * len(time), 0.5e-6)
+
+
+def test_asymptote_of_a_first_order_settling():
+    time = [n * 1e-9 for n in range(2001)]
+    signal = [1.30 + 0.2 * math.exp(-t / 1.4e-6) for t in time]
+    level, last, ratio = measure.asymptote(time, signal, 0.5e-6)
+    assert level == pytest.approx(1.30, abs=2e-4)
+    assert last > 1.33
+    assert ratio == pytest.approx(math.exp(-0.5 / 1.4), rel=1e-3)
+
+
+def test_asymptote_from_below():
+    time = [n * 1e-9 for n in range(2001)]
+    signal = [1.45 - 0.1 * math.exp(-t / 0.8e-6) for t in time]
+    level, _, _ = measure.asymptote(time, signal, 0.5e-6)
+    assert level == pytest.approx(1.45, abs=2e-4)
+
+
+def test_asymptote_keeps_the_last_window_where_nothing_shrinks():
+    time = [n * 1e-9 for n in range(2001)]
+    ramp = [1.5 - 0.004 * t / 1e-6 for t in time]
+    level, last, ratio = measure.asymptote(time, ramp, 0.5e-6)
+    assert ratio is None and level == last == pytest.approx(1.5 - 0.004 * 1.75, abs=1e-7)
+    flat = [1.4 + (1e-4 if n % 2 else 0) for n in range(2001)]
+    level, last, ratio = measure.asymptote(time, flat, 0.5e-6)
+    assert ratio is None and level == pytest.approx(1.40005, abs=1e-5)
+
+
+def test_asymptote_window_must_fit_three_times():
+    time = [n * 1e-9 for n in range(1001)]
+    with pytest.raises(measure.MeasureError):
+        measure.asymptote(time, [1.0] * len(time), 0.5e-6)
+
+
+def test_settle_command_extrapolated(tmp_path, capsys):
+    time = [n * 1e-9 for n in range(2001)]
+    write(tmp_path / "openloop.txt", [time, [1.30 + 0.2 * math.exp(-t / 1.4e-6) for t in time]])
+    assert measure.main(["settle", str(tmp_path / "openloop.txt"), "--window", "0.5u", "--prefix", "vpp_open",
+                         "--extrapolate"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["vpp_open_v"] == pytest.approx(1.30, abs=2e-4)
+    assert out["vpp_open_last_v"] > 1.33
+    assert out["drift_mv_us"] < 0
 
 
 def test_settle_command(tmp_path, capsys):

@@ -220,6 +220,23 @@ def settled(time, signal, window):
     return last, (last - before) / window
 
 
+def asymptote(time, signal, window, floor=0.5e-3):
+    """Level that the signal tends to, from the averages of the last three windows. A settling first-order
+    system gives averages in a geometric series, whose limit is taken. Where the last change is under floor,
+    or the series does not shrink, the last average stands. Returns the level, the last average and the
+    ratio of the last two changes (None where the last average stands)."""
+    stop = time[-1]
+    if not 0 < window <= (stop - time[0]) / 3:
+        raise MeasureError(f"window {window} does not fit three times into the record {time[0]} to {stop}")
+    first, middle, last = (average(time, signal, stop - k * window, stop - (k - 1) * window) for k in (3, 2, 1))
+    if abs(last - middle) < floor or middle == first:
+        return last, last, None
+    ratio = (last - middle) / (middle - first)
+    if not 0 < ratio < 1:
+        return last, last, None
+    return last + (last - middle) * ratio / (1 - ratio), last, ratio
+
+
 def mean_over(time, signal, start, span):
     """Average of the signal over span seconds from start."""
     if start + span > time[-1]:
@@ -292,12 +309,12 @@ def _vdd():
     return number(os.environ["SIGNOFF_VDD"])
 
 
-PUMP_COLUMNS = ["vpp", "ipump", "channel_a", "channel_b", "fa", "fb", "plate_a", "plate_b", "gate_a", "gate_b",
-                "input_a", "input_b"]
+PUMP_COLUMNS = ["vpp", "ipump", "fa", "fb", "plate_a", "plate_b", "gate_a", "gate_b", "input_a", "input_b"]
+CHANNEL_COLUMNS = ["channel_a", "channel_b"]
 
 
 def pump_figures(args):
-    time, values = read_wrdata(_run_file(args.file), PUMP_COLUMNS)
+    time, values = read_wrdata(_run_file(args.file), PUMP_COLUMNS + (CHANNEL_COLUMNS if args.channel else []))
     vdd, start, settle = _vdd(), number(args.start), number(args.settle)
     vpp = values["vpp"]
 
@@ -324,7 +341,18 @@ def pump_figures(args):
     if not bounds:
         raise MeasureError("no plate rose after enable")
     print(f"ipump_vdd_ua = {1e6 * mean_over(time, values['ipump'], bounds[0], number(args.early)):.2f}")
+    if args.channel:
+        returned_figures(time, values, vpp, bounds)
 
+    before = [level for branch in "ab" for level in values_before(time, values[f"f{branch}"], rises[branch], number(args.lead))]
+    if not before:
+        raise MeasureError("no fired event to read the flying node before")
+    print(f"fly_min_v = {min(before):.4f}")
+    print(f"fly_deficit_mv = {1000 * (vdd - min(before)):.2f}")
+    return 0
+
+
+def returned_figures(time, values, vpp, bounds):
     # returned charge: the switches' channel current, the probe's total beside it, and the displacement
     # current of their gates (the difference) apart. The model gives the channel current as a magnitude, so
     # its direction is taken from the switch's own drain (the flying node) against its source (VPP).
@@ -343,17 +371,17 @@ def pump_figures(args):
     print(f"gate_coupling_pct = {100 * max(backward for _, backward in moved) / largest:.4f}")
     print(f"gate_coupling_net_pct = {100 * max(abs(net) for net, _ in moved) / largest:.4f}")
 
-    before = [level for branch in "ab" for level in values_before(time, values[f"f{branch}"], rises[branch], number(args.lead))]
-    if not before:
-        raise MeasureError("no fired event to read the flying node before")
-    print(f"fly_min_v = {min(before):.4f}")
-    print(f"fly_deficit_mv = {1000 * (vdd - min(before)):.2f}")
-    return 0
-
 
 def settle_figures(args):
     time, values = read_wrdata(_run_file(args.file), [args.signal])
-    level, drift = settled(time, values[args.signal], number(args.window))
+    window = number(args.window)
+    last, drift = settled(time, values[args.signal], window)
+    if args.extrapolate:
+        level, last, ratio = asymptote(time, values[args.signal], window)
+        print(f"{args.prefix}_last_v = {last:.4f}")
+        print(f"window_ratio = {ratio:.4f}" if ratio is not None else "window_ratio = none, the last window stands")
+    else:
+        level = last
     print(f"{args.prefix}_v = {level:.4f}")
     print(f"drift_mv_us = {drift * 1e-3:.3f}")
     return 0
@@ -409,7 +437,9 @@ def main(argv=None):
     band.add_argument("--skip", default="", help="column of the comparator decision: also print the lowest value "
                       "from the first skipped event to the end, the regulated minimum")
     pump = commands.add_parser("pump", help="wake, gate peaks, returned charge, refill level and standby level")
-    pump.add_argument("file", help="wrdata of " + ", ".join(PUMP_COLUMNS))
+    pump.add_argument("file", help="wrdata of " + ", ".join(PUMP_COLUMNS) + ", then with --channel " + ", ".join(CHANNEL_COLUMNS))
+    pump.add_argument("--channel", action="store_true", help="the record also holds the output switches' channel "
+                      "currents: print the returned charge")
     pump.add_argument("--start", default="0", help="enable time")
     pump.add_argument("--settle", default="0", help="time at which VDD has settled, for the standby wait")
     pump.add_argument("--early", default="40n", help="span after the first event over which the pump current is averaged")
@@ -419,6 +449,8 @@ def main(argv=None):
     settle.add_argument("--signal", default="vpp")
     settle.add_argument("--window", default="0.5u")
     settle.add_argument("--prefix", required=True, help="figure prefix, e.g. vpp_open")
+    settle.add_argument("--extrapolate", action="store_true", help="give the level that the last three windows "
+                        "tend to, with the last window's average beside it")
     recover = commands.add_parser("recover", help="band entry after each named moment")
     recover.add_argument("file")
     recover.add_argument("--signal", default="vpp")

@@ -1,0 +1,90 @@
+charge: wake on the pump schematic, with the output switches' channel currents
+* ==============================================================================
+* charge.sp                  Returned charge and refill, pump schematic
+* ==============================================================================
+
+.include ../cells/clk4ph.spice
+.include ../cells/pump_drv.spice
+.include ../cells/pump_core.spice
+.include ../cells/vpp_res.spice
+.include ../cells/vpp_div.spice
+.include ../cells/cmp_sa.spice
+.include ../cells/lvl_shift.spice
+.include ../cells/wl_drv.spice
+.include ../cells/vpp_det.spice
+
+* ==============================================================================
+* Supplies, clock, enable and reference
+* ==============================================================================
+* VDD rises over 100 ns with EN low and the load on, so the clamp sets VPP in
+* the transient. EN rises after the wait that the clamp needs at 50 uA.
+VDD  vdd     0 pwl(0 0 100n {vdd})
+VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+ECLK clk_rail 0 vol='v(clk_in)*v(vdd)/{vdd}'
+RCLK clk_rail clk 1k
+VEN  en_in   0 pwl(0 0 1u 0 1.00005u {vdd})
+REN  en_in   en 1k
+VREF vref_in 0 {vref}
+RREF vref_in vref 1k
+VSEL sel_in  0 0
+RSEL sel_in  wlsel 1k
+ILOAD vpp 0 pwl(0 0 100n 50u)
+
+* ==============================================================================
+* Generator
+* ==============================================================================
+* The blocks are wired as in lilvpp, with a 0 V probe between the pump and VPP
+* so that the charge each event returns from VPP can be read.
+XCLK  clk en up cmpck pa pb oa ob ra rb ia ib ja jb vdd 0 clk4ph
+XDRV  pa pb oa ob ra rb ia ib ja jb dpa dpb koa kob roa rob kia kib ria rib
++     vdd vpp 0 pump_drv
+XCORE dpa dpb koa kob roa rob kia kib ria rib enh vdd vppc 0 fa fb goa gob gia gib
++     pump_core
+VIPP  vppc vpp 0
+XRES  vpp 0 vpp_res
+XDIV  vpp vfb 0 vpp_div
+XCMP  cmpck vfb vref up vdd 0 cmp_sa
+XDET  en enk vdd vpp 0 vpp_det
+XLSEN enk enh enhb vdd vpp 0 lvl_shift
+XLSWL wlsel wlselh wlselhb vdd vpp 0 lvl_shift
+XWLD  wlselhb wl vpp 0 wl_drv
+
+CwUP    up      0 5f
+CwCMPCK cmpck   0 10f
+CwVFB   vfb     0 5f
+CwENH   enh     0 20f
+CwWLSHB wlselhb 0 2f
+CwVPP   vpp     0 50f
+* Row wordline: 64 access gates and the wire, as the row bench's wordline
+XCWL  wl 0 cap_cmim w=4.5u l=4.5u
+
+* ==============================================================================
+* Analysis
+* ==============================================================================
+* Channel currents of the output switches, apart from the displacement
+* current that the probe VIPP also carries
+.save v(vpp) i(VIPP) v(fa) v(fb) v(dpa) v(dpb) v(goa) v(gob) v(gia) v(gib)
++ @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids]
+.tran 0.1n 4.4u
+
+* The run stops 0.6 us after VPP first passes 1.19 V, which leaves the band
+* entry, a run of skipped events and the refills after them in the record. A
+* run that never gets there ends at 4.4 us and prints no wake time.
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass. rusage prints the CPU time
+* that CI reports, which batch mode prints only at its own end.
+.control
+stop when time > 1u when v(vpp) > 1.19
+run
+if time[length(time)-1] < 4.39u
+  let tend = time[length(time)-1] + 600n
+  delete all
+  stop when time > $&tend
+  resume
+end
+wrdata charge.txt v(vpp) i(VIPP) v(fa) v(fb) v(dpa) v(dpb) v(goa) v(gob) v(gia) v(gib) @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids]
+rusage time totiter
+quit
+.endc
+
+.end

@@ -1,57 +1,0 @@
-openloop: drawn pump with gating held on at 50 uA
-* ==============================================================================
-* openloop_pump.sp              Open-loop VPP of the drawn pump at 50 uA
-* ==============================================================================
-
-.include ../cells/clk4ph.spice
-.include ../cells/pump_drv.spice
-.include ../cells/pump_core.spice
-.include ../cells/pump.spice
-.include ../cells/vpp_res.spice
-
-* ==============================================================================
-* Supplies and inputs
-* ==============================================================================
-* Every event fires (UP held high) and the clamp gate is on VPP, as the level
-* shifter holds it with EN high. VPP starts at 1.50 V, near its settled level
-* at the slow corner, so the run ends settled.
-VDD  vdd     0 {vdd}
-VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
-RCLK clk_in  clk 1k
-VEN  en_in   0 pwl(0 0 20n 0 20.05n {vdd})
-REN  en_in   en 1k
-RUP  vdd     up 10k
-RENH vpp     enh 10k
-
-* ==============================================================================
-* Pump
-* ==============================================================================
-XCLK  clk en up cmpck pa pb oa ob ra rb ia ib ja jb vdd 0 clk4ph
-XPUMP pa pb oa ob ra rb ia ib ja jb enh vdd vpp 0 pump
-XRES  vpp 0 vpp_res
-CCMP  cmpck 0 20f $ comparator clock gates
-ILOAD vpp 0 pwl(0 0 20n 0 20.1n 50u)
-
-* ==============================================================================
-* Analysis
-* ==============================================================================
-.save v(vpp) v(xpump.xcore.xa.go) v(xpump.xcore.xb.go) i(VDD)
-.ic v(vpp)=1.50
-.tran 0.1n 2.5u
-
-.meas tran gate_peak_a max v(xpump.xcore.xa.go) from=2.0u to=2.5u
-.meas tran gate_peak_b max v(xpump.xcore.xb.go) from=2.0u to=2.5u
-.meas tran gate_peak_v param='max(gate_peak_a, gate_peak_b)'
-.meas tran idd_avg     avg i(VDD)         from=2.0u to=2.5u
-.meas tran idd_ua      param='-idd_avg*1e6'
-
-* quit ends the run here. Without it ngspice -b runs the analysis a second
-* time, and every param measure fails on that pass.
-.control
-run
-wrdata openloop.txt v(vpp)
-rusage time totiter
-quit
-.endc
-
-.end

@@ -25,7 +25,7 @@ XMCP VPP ENH CM  VPP sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=3
 * ------------------------------------------------------------------------------
 * Flying capacitor
 * ------------------------------------------------------------------------------
-XCF F DP cap_cmim w=51.64u l=51.64u $ 4.0 pF
+XCF F DP cap_cmim w=57.7u l=57.7u $ 5.0 pF, open loop 26 mV higher than 4 pF on the drawn pump at slow
 
 * ------------------------------------------------------------------------------
 * Input switch
@@ -51,6 +51,8 @@ XMRO F   RC GO  GO  sg13_hv_pmos w=6u l=0.6u ng=2 as=1.0p ad=1.0p ps=8.7u pd=8.7
 XPRC RC  RO GO  GO  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u $ weak, loses to XNRC with RO at VPP
 XNRC RC  RO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 * The PMOS alone is too weak to follow F down when the plate falls, and the
-* switch then returned VPP's charge. This NMOS pulls GO down to F from RO.
-XMND GO  RO F   VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=10p ad=9p ps=75u pd=63u $ 20 um left GO 1.2 V above F for 2 ns after the plate fell, tt
+* switch then returned VPP's charge. This NMOS pulls GO down to F. Its gate
+* sits on VPP: while the plate is up, F is at or above VPP and the NMOS is
+* off by itself, so it needs no switched gate, whose charge came from VPP.
+XMND GO  VPP F  VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=10p ad=9p ps=75u pd=63u $ 20 um left GO 1.2 V above F for 2 ns after the plate fell, tt
 .ends pump_core_branch

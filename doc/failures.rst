@@ -107,7 +107,13 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    The recover bench started with VPP set to 1.20 V and EN high, and its operating point did not converge at sf. It now ramps VDD from 0 V with the clock stopped, which reaches the same state, and recovers at sf in 0.41 us after the pause and 0.40 us after the load pulse.
 
 3.18 Extracted pump without its input kick
-   The drawn pump settled at 0.585 V open loop at slow where the schematic gave 1.434 V. The precharge chain of the 2VDD kick driver, minimum inverters into the 40 fF lift capacitor and 13 to 16 fF of drawn wiring, switched late, so the precharge PMOS was still on while the boost plate rose and dumped the boost into VDD. The input-gate kick then peaked at 0.47 V instead of 1.74 V. Four-times inverters in the chain raised the extracted figure to 1.3485 V, still short of 1.40 V (open).
+   The drawn pump settled at 0.585 V open loop at slow where the schematic gave 1.434 V. The precharge chain of the 2VDD kick driver, minimum inverters into the 40 fF lift capacitor and 13 to 16 fF of drawn wiring, switched late, so the precharge PMOS was still on while the boost plate rose and dumped the boost into VDD. The input-gate kick then peaked at 0.47 V instead of 1.74 V. Four-times inverters in the chain raised the extracted figure to 1.3485 V, still short of 1.40 V.
+
+3.19 Extracted pump short of its open-loop row
+   The drawn pump settled about 110 mV below its schematic at slow (1.344 V against 1.4585 V, limits of the window averages from 1.35 V). Every stage supplied from VPP takes its switched charge from the pump's own output each event, so drawn wiring on those nets acts as extra load. Halving the extracted capacitance of the output kick, the output gate and the two reset controls raised the level by 50 mV, and halving every extracted capacitance by 80 mV. Drawing the output kick stage beside the core cut its net from 43 fF to 19 fF and gave 7 mV. Also drawing the reset and input-reset shifters beside the core lost 27 mV, because the input-reset release JX and the shifters' own nets grew longer, so that move was put back.
+
+3.20 Reset NMOS of the output gate switched from VPP
+   The 60 um NMOS that pulls the output gate down to the flying node had its gate on the reset control, so about 0.15 pF was charged from VPP every event. While the plate is up the flying node is at or above VPP, so the NMOS is off with its gate on VPP as well. With the gate tied to VPP the extracted open loop rose by 27 mV, and with the flying capacitors at 5 pF instead of 4 pF by another 36 mV.
 
 6 Layout
 --------

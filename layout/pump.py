@@ -101,7 +101,7 @@ SIZES = {
         "MRO": ("pmosHV", 6,   0.6,  2,  "F",   "RC",  "GO"),
         "PRC": ("pmosHV", 0.5, 1,    1,  "RC",  "RO",  "GO"),
         "NRC": ("nmosHV", 2,   0.45, 1,  "RC",  "RO",  "VSS"),
-        "MND": ("nmosHV", 60,  0.45, 12, "GO",  "RO",  "F"),
+        "MND": ("nmosHV", 60,  0.45, 12, "GO",  "VPP", "F"),
     },
     "clamp": {
         "MCD": ("pmos",   30,  0.13, 6,  "CM",  "ENH", "VDD"),
@@ -119,7 +119,7 @@ CAPS = {
         "C":   (3,     "R",  "VSS"),
     },
     "core": {
-        "CF":  (51.64, "F",  "DP"),
+        "CF":  (57.7,  "F",  "DP"),
         "CBI": (17,    "GI", "KI"),
         "CBO": (21,    "GO", "KO"),
     },
@@ -148,9 +148,9 @@ STAGES = {
 
 # Row of one branch, left to right: groups of one well or substrate. Each level
 # shifter sits with its kick or reset stage between their own VDD and VPP wells,
-# which keeps the nets of its weak VPP keepers short. The stages supplied from
-# VPP sit right of the core, because every femtofarad that they charge each
-# event is taken from the pump's own output.
+# which keeps the nets of its weak VPP keepers short. The output kick stage
+# sits right of the core, because every femtofarad that it charges each event
+# is taken from the pump's own output.
 ROW = [
     ("VDD",  ["H.P1", "H.P2", "H.P3", "H.P4", "HQ3.P", "HQ.PA", "HQ.PB", "HQ1.P", "HQ2.P", "ntap"]),
     ("sub",  ["tap", "H.N1", "H.N2", "H.N3", "H.N4", "HQ3.N", "HQ.NA", "HQ.NB", "HQ1.N", "HQ2.N", "tap",
@@ -159,8 +159,11 @@ ROW = [
     ("H.ST", ["H.PG", "ntap"]),
     ("VDD",  ["H.KP", "ntap"]),
     ("sub",  ["tap", "H.KN", "tap", "HKD.N", "HKD.R", "HKD.NO", "HJI.N", "HJK.NA", "HJK.NB", "tap"]),
-    ("VDD",  ["HKD.P", "HKD.PO", "HJI.P", "HJK.PA", "HJK.PB", "ntap", "DRV.P1", "DRV.P2", "DRV.P3", "ntap",
-              "DRV.P4", "ntap"]),
+    ("VDD",  ["HKD.P", "HKD.PO", "HJI.P", "HJK.PA", "HJK.PB", "ntap", "LR.PI"]),
+    ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap"]),
+    ("VPP",  ["LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2", "LJ.P1"]),
+    ("sub",  ["tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
+    ("VDD",  ["LJ.PI", "ntap", "DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap"]),
     ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
     ("sub",  ["tap", "ring:X.MND", "ring:X.MI", "ring:X.MO", "tap"]),
     ("X.GI", ["ntap", "X.MRI", "X.PRI"]),
@@ -168,10 +171,7 @@ ROW = [
     ("X.GO", ["X.PRC", "X.MRO", "ntap"]),
     ("VDD",  ["LO.PI", "ntap"]),
     ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap"]),
-    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap", "LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2",
-              "LJ.P1"]),
-    ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
-    ("VDD",  ["LR.PI", "ntap", "LJ.PI", "ntap"]),
+    ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap"]),
 ]
 
 # Between the mirrored branches

@@ -21,11 +21,12 @@ idle: VDD current with no load over whole refresh cycles
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
-* Enabled from the start with VPP just above the trip at tt, so that the run
-* spends its time on refresh cycles and not on the wake: with no load VPP falls
-* about 6 mV/us, and in the tt run of .ci/run on commit b705722 the bursts
-* started at 0.46, 1.74 and 3.20 us, two whole cycles inside 3.5 us.
-VEN  en_in   0 {vdd}
+* Enabled at 2 ns with VPP just above the trip at tt, so that the run spends
+* its time on refresh cycles and not on the wake: with no load VPP falls about
+* 6 mV/us, and in the tt run of .ci/run on commit b705722 the bursts started at
+* 0.46, 1.74 and 3.20 us, two whole cycles inside 3.5 us. The operating point
+* of the extracted pump did not converge with EN already high.
+VEN  en_in   0 pwl(0 0 2n 0 2.05n {vdd})
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
 RREF vref_in vref 1k

@@ -15,7 +15,7 @@ openloop: pump with gating held on at 50 uA
 * Every event fires (UP held high) and the clamp gate is on VPP, as the level
 * shifter holds it with EN high. VPP starts at 1.45 V, near its settled level
 * at the slow corner, and the figure is the level that the averages of the
-* last three 0.5 us windows tend to, with the last window and drift beside it.
+* last three 0.4 us windows tend to, with the last window and drift beside it.
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
@@ -38,12 +38,12 @@ ILOAD vpp 0 pwl(0 0 20n 0 20.1n 50u)
 * ==============================================================================
 .save v(vpp) v(goa) v(gob) i(VDD)
 .ic v(vpp)=1.45
-.tran 0.1n 2.0u
+.tran 0.1n 1.5u
 
-.meas tran gate_peak_a max v(goa) from=1.5u to=2.0u
-.meas tran gate_peak_b max v(gob) from=1.5u to=2.0u
+.meas tran gate_peak_a max v(goa) from=1.1u to=1.5u
+.meas tran gate_peak_b max v(gob) from=1.1u to=1.5u
 .meas tran gate_peak_v param='max(gate_peak_a, gate_peak_b)'
-.meas tran idd_avg     avg i(VDD)         from=1.5u to=2.0u
+.meas tran idd_avg     avg i(VDD)         from=1.1u to=1.5u
 .meas tran idd_ua      param='-idd_avg*1e6'
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second

@@ -11,12 +11,13 @@ export PYTHONPATH := $(CURDIR)/python
 
 SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
 
-.PHONY: all system figures tables sim test signoff trip-vref0 trip200 crossings layout clean
+.PHONY: all system figures tables sim test signoff trip-vref0 trip200 crossings charge layout clean
 
 # Whole circuit at one corner, then its plots
 all: figures
 
-system:
+# The benches that instantiate the pump take its extracted layout
+system: layout
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
 figures: system
@@ -32,24 +33,24 @@ layout:
 	$(PYTHON_EXE) layout/pump.py --picture build/gds/pump.gds doc/figures/pump_layout.png
 
 # One bench at one corner while designing
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 	signoff lock
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # R4 check outside CI: VREF through 0 ohm against the 1 kohm of the trip row
-trip-vref0:
+trip-vref0: layout
 	signoff sim $(CONFIG) trip_vref0 --corner slow
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI
 CROSSINGS := ss_hv_cold,ff_lv_hot,ss_rc_fast,ff_rc_slow
-crossings:
+crossings: layout
 	signoff sim benches/crossings/crossings.toml row wmargin trip timing startup \
 	    --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
@@ -58,9 +59,14 @@ crossings:
 # returns.
 TRIP200 := build/signoff/trip200
 
-trip200:
+trip200: layout
 	-signoff sim $(CONFIG) trip --corner slow --samples 200 -j 2 --out $(TRIP200)
 	$(PYTHON) -m lilvpp.tripstats $(TRIP200)
+
+# Returned charge and refill on the pump's schematic at every corner, outside
+# CI: the extracted pump names no device whose channel current could be read
+charge: layout
+	signoff sim $(CONFIG) charge --corner tt,slow,fast,sf,fs -j 5 --out build/signoff/charge
 
 clean:
 	rm -rf build

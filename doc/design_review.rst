@@ -99,9 +99,9 @@ The first cut was measured at every corner on its own benches and on altered cop
    * - R11
      - The open-loop bench averaged VPP 1.4 to 1.5 us after a start at VDD, while the pump takes several microseconds to settle. Run for 5 us at slow it reached 1.4018 V, not the 1.2535 V reported.
      - Wrong figure for open_loop
-     - The bench starts VPP at 1.50 V, runs 2.5 us, and prints the level over its last 0.5 us with the drift beside it.
-     - openloop bench at slow (row open_loop)
-     - Met with little margin: 1.4214 V, drift -3.97 mV/us, against 1.40 V (``signoff sim`` on commit dfe0ffd). The 1.50 V that keeps 0.10 V for extraction is not reached (open_loop_margin in the pending list).
+     - The bench starts VPP at 1.45 V, runs 1.5 us, and prints the level that the averages of its last three 0.4 us windows tend to, with the last window's average and the drift beside it. It simulates the drawn pump's extracted netlist in both configurations.
+     - openloop bench at slow (rows open_loop of the generator and of the drawn pump)
+     - Met on the extracted pump after the changes of *Architecture changes*, section 1.8: 1.4145 V, last window 1.4167 V, drift -5.4 mV/us (``signoff sim signoff/pump.toml openloop --corner slow`` on commit 4cede89). The same bench gave 1.4145 V when run for 2.0 us with 0.5 us windows, and 1.5217 V on the schematic (commit 15a7048), which keeps the 0.10 V for extraction. Before those changes the extracted pump settled at 1.3293 V and the schematic at 1.4581 V.
    * - R12
      - The input-switch gate reached only 2VDD at wake, so the flying node was refilled 468 mV short of VDD at slow.
      - Blocks wake margin and open_loop

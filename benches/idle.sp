@@ -25,8 +25,8 @@ RCLK clk_in  clk 1k
 * time on refresh cycles and not on the wake. The first burst refills both
 * flying nodes for the first time and overshoots, so the figure is taken over
 * the whole cycle that starts with the next refresh: with no load VPP falls
-* about 7.5 mV/us and one event of the 5 pF pump lifts it by about 12 mV, so
-* that cycle runs from about 2.7 to 4.4 us. The operating point of the
+* about 7.5 mV/us and one event of the 5 pF pump lifts it by about 14 mV, so
+* that cycle runs from about 2.7 to 4.6 us. The operating point of the
 * extracted pump did not converge with EN already high.
 VEN  en_in   0 pwl(0 0 2n 0 2.05n {vdd})
 REN  en_in   en 1k
@@ -44,7 +44,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 .save v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
 .ic v(vpp)=1.1785
-.tran 0.1n 4.6u
+.tran 0.1n 5.0u
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass. rusage prints the CPU time

@@ -155,10 +155,10 @@ XPO Y R VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd
 XNO Y R VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends pump_drv_delay
 
-* Output-gate reset control, into the 0.1 pF of XMND, XPRC and XNRC. The
-* pull-up is the smaller side, so the reset comes on 0.5 ns after the kick
-* falls at fast, where the kick driver has one stage more.
+* Output-gate reset control, into XPRC, XNRC and about 25 fF of wiring. The
+* pull-up is the weak side, so the reset comes on 0.5 ns after the kick falls
+* at fast.
 .subckt pump_drv_rst Y A VPP VSS
-XP Y A VPP VPP sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.54p ad=0.54p ps=3.9u pd=3.9u
+XP Y A VPP VPP sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
 .ends pump_drv_rst

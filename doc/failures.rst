@@ -151,6 +151,12 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.4 Analysis run twice
    In batch mode ngspice runs a deck's analysis once for the ``run`` in its ``.control`` block and again after the block. On the second pass every ``param`` measure fails with "insertnumber: fails", so the system bench's stored-bit figures were lost a second time, although the first pass had printed them (no wrong bit at tt). Every ``.control`` block now ends with ``quit``, which also halves the CPU time of the benches that have one.
 
+4.5 Operating point of the extracted pump with EN high
+   The idle bench started with EN high and VPP set to 1.1785 V, and with the extracted pump its operating point did not converge (gmin and source stepping failed at tt). EN now rises at 2 ns, and the operating point is found with EN low.
+
+4.6 Idle cycle longer than the run
+   With 5 pF flying capacitors one refresh event lifts VPP by about 14 mV, so at no load a refresh cycle lasts about 1.9 us at tt, and the 3.5 us run held only the first burst after enable, whose events meet flying nodes never refilled. The bench now runs for 5.0 us and averages the whole cycle that starts with the next refresh.
+
 5 Start-up from 0 V
 --------------------------
 

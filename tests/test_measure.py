@@ -552,6 +552,37 @@ def test_burst_starts_keep_every_event_without_pauses():
     assert measure.burst_starts(events, 200e-9) == events
 
 
+def test_burst_starts_of_a_single_burst_where_bursts_are_due():
+    events = [15e-9, 35e-9, 25e-9]
+    assert measure.burst_starts(events, 200e-9, bursts=True) == [15e-9]
+
+
+def idle_record(bursts):
+    """27 uA drawn at rest and 1 mA for 10 ns at each plate rise of branch A, which rises at the given times."""
+    step = 0.5e-9
+    time = [n * step for n in range(round(3e-6 / step) + 1)]
+    plate_a = [1.0 if any(0 <= t - b < 5e-9 for b in bursts) else 0.0 for t in time]
+    current = [-(1e-3 if any(0 <= t - b < 10e-9 for b in bursts) else 27e-6) for t in time]
+    return [time, [1.19] * len(time), current, plate_a, [0.0] * len(time)]
+
+
+def test_supply_command_idle_over_a_whole_cycle(tmp_path, capsys, monkeypatch):
+    # 27 uA, plus 10 pC in a 1 us cycle
+    write(tmp_path / "idle.txt", idle_record([0.5e-6, 1.5e-6]))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["supply", str(tmp_path / "idle.txt"), "--start", "0.1u"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["idd_ua"] == pytest.approx(27 + 10 * 0.973, rel=0.01)
+    assert out["cycle_events"] == 1
+
+
+def test_supply_command_idle_fails_on_one_burst(tmp_path, monkeypatch):
+    # one burst of three events is no whole refresh cycle
+    write(tmp_path / "idle.txt", idle_record([15e-9, 25e-9, 35e-9]))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["supply", str(tmp_path / "idle.txt"), "--start", "5n"]) == 2
+
+
 # Regulated minimum
 
 def test_first_skip_is_the_first_fall_after_entry():

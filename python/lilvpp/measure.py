@@ -156,12 +156,13 @@ def cycle_average(time, signal, events, start):
     return average(time, signal, inside[0], inside[-1]), len(inside) - 1, inside[-1] - inside[0]
 
 
-def burst_starts(events, gap):
+def burst_starts(events, gap, bursts=False):
     """The first event of each burst, where a burst ends at a pause longer than gap. With no such pause,
-    every event starts a cycle of its own."""
+    every event starts a cycle of its own, as under load; with bursts, where refresh must come in bursts,
+    the record then holds a single burst and only its first event is returned."""
     ordered = sorted(events)
     if not any(later - earlier > gap for earlier, later in zip(ordered, ordered[1:])):
-        return ordered
+        return ordered[:1] if bursts else ordered
     return [moment for n, moment in enumerate(ordered) if n == 0 or moment - ordered[n - 1] > gap]
 
 
@@ -408,7 +409,7 @@ def supply_figures(args):
     vdd, start, load = _vdd(), number(args.start), number(args.load)
     plates = edges(time, values["plate_a"], vdd / 2) + edges(time, values["plate_b"], vdd / 2)
     # with no load, refresh events come in bursts, and a whole cycle runs from one burst's start to the next
-    events = burst_starts(plates, 200e-9)
+    events = burst_starts(plates, 200e-9, bursts=not load)
     # ngspice gives a source's current into its positive node, so the supply's output is its negative
     current, cycles, span = cycle_average(time, [-value for value in values["ivdd"]], events, start)
     print(f"idd_ua = {current * 1e6:.4f}")

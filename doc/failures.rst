@@ -115,6 +115,20 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 3.20 Reset NMOS of the output gate switched from VPP
    The 60 um NMOS that pulls the output gate down to the flying node had its gate on the reset control, so about 0.15 pF was charged from VPP every event. While the plate is up the flying node is at or above VPP, so the NMOS is off with its gate on VPP as well. With the gate tied to VPP the extracted open loop rose by 27 mV, and with the flying capacitors at 5 pF instead of 4 pF by another 36 mV.
 
+3.21 Returned charge against open loop
+   At slow the output gate is left about 0.5 V above the flying node after the kick falls, because the reset control RO rises about 1.2 ns after the kick and RC then takes about 1 ns to fall, as XNRC is driven from RO near 0.9 V at wake. When the plate falls the gate is still 1.1 V above the flying node, and the switch conducts up to 641 uA back from VPP for about 3 ns. The worst events are the first after enable, where VPP is near VDD and the flying node droops most. Five resizings of the reset were tried on the schematic with the output-gate pull-down still on RO, and none was kept (scratch runs of the wake and open-loop decks at slow on commit a799f10):
+
+   - XMRO 24 um, XPRC 2 um by 1 um and XNRC 8 um brought the return in regulation to about 0.1 %, but the first events after enable still returned 16.9 %, and open loop fell to 1.4049 V, as the larger RC node takes charge every event.
+   - XNRC 24 to 64 um with a stronger reset control gave 0.06 to 1.3 % at slow, but RC then lagged the gate during the kick at VPP = 1.45 V, XMRO conducted, and open loop fell to 1.30 to 1.37 V.
+   - A stronger XPRC kept more of the kick at wake, and the deeper droop of the flying node raised the return to 6 to 8 %.
+   - XMRO 48 um with XPRC 4 um by 1 um did not pull RC up to the gate before the kick, and the gate peak in regulation fell from 2.61 to 2.47 V.
+   - XMND 30 um raised the return at wake from 0.9 to 2.7 %.
+
+   A fix needs a reset that pulls the gate to the flying node without fixed capacitance on RC, or a gate drive above VPP for the pull-down. With the pull-down's gate on VPP (section 3.20) the return at slow is lower (charge bench) but still above 1 %.
+
+3.22 Refill limited by the plate pull-down
+   The refill current, up to 1.3 mA at slow, flows through the plate driver's pull-down, so the plate node rises by about 0.25 V, and late in the refill the path is about 80 ohm of the input switch in series with about 170 ohm of that pull-down. An input switch of 60 um with a 0.86 pF boost capacitor refilled later events within 32.0 mV at slow (53.3 mV before) and 38.6 mV at fs (wake bench, schematic, on commit a799f10 with only those two devices changed, a trial that was not merged), still short of 30 mV. Widening the switch further to 72 or 84 um gained about 1.5 mV per 12 um. The change doubles the load of the 2VDD input kick, whose driver had been the weak point of the drawn pump (section 3.18), and was not taken into the drawn pump.
+
 6 Layout
 --------
 
@@ -156,6 +170,9 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 
 4.6 Idle cycle longer than the run
    With 5 pF flying capacitors one refresh event lifts VPP by about 14 mV, so at no load a refresh cycle lasts about 1.9 us at tt, and the 3.5 us run held only the first burst after enable, whose events meet flying nodes never refilled. The bench now runs for 5.0 us and averages the whole cycle that starts with the next refresh.
+
+4.7 Idle figure from a single burst
+   A trial of the idle bench that preset both flying nodes to VDD held one burst of three events and no refresh after it. The supply measure then took each event of the burst as a cycle start and printed 671 uA over 20 ns. At no load the measure now needs a pause between two bursts, and fails on a record of one burst. The trial was not kept.
 
 5 Start-up from 0 V
 --------------------------

@@ -30,10 +30,10 @@ XCF F DP cap_cmim w=57.7u l=57.7u $ 5.0 pF, open loop 26 mV higher than 4 pF on 
 * ------------------------------------------------------------------------------
 * Input switch
 * ------------------------------------------------------------------------------
-* The gate rests at VDD and is kicked by VPP only to refill. Its reset is
+* The gate rests at VDD and is kicked by 2VDD only to refill. Its reset is
 * built as the output gate's below, with the n-well on the gate node.
-XMI  VDD GI F   VSS sg13_hv_nmos w=30u l=0.6u ng=6 as=3.0p ad=2.6p ps=37u pd=32u $ refills 4 pF within 30 mV in 5 ns at ss
-XCBI GI  KI     cap_cmim w=17u l=17u $ 0.43 pF, kick ratio about 0.8
+XMI  VDD GI F   VSS sg13_hv_nmos w=60u l=0.6u ng=12 as=6.0p ad=5.2p ps=74u pd=64u $ 80 ohm late in refill at ss, in series with 170 ohm of plate pull-down
+XCBI GI  KI     cap_cmim w=24u l=24u $ 0.86 pF, kick ratio about 0.8
 XMRI VDD RCI GI GI  sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XPRI RCI RI  GI GI  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XNRI RCI RI  VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u

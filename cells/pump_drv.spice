@@ -48,7 +48,7 @@ XBJB RIB LJB VPP VSS pump_drv_inv
 * tt, 0.74 V at slow) gave 3 to 5 ns edges and the pump never started. VPP is
 * regulated to at most 1.26 V, inside the 1.5 V rating.
 
-* Four lv stages with a taper of four into the 4 pF flying-capacitor plate
+* Four lv stages with a taper of four into the 5 pF flying-capacitor plate
 .subckt pump_drv_plate Y A VDD VSS
 XP1 Y1 A  VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.54p ad=0.54p ps=3.9u pd=3.9u
 XN1 Y1 A  VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.3u pd=2.3u
@@ -56,7 +56,7 @@ XP2 Y2 Y1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.1p ad=0.6p ps=8.6u pd=4.4u
 XN2 Y2 Y1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.55p ad=0.3p ps=4.6u pd=2.4u
 XP3 Y3 Y2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8 as=4.1p ad=3.6p ps=32u pd=28u
 XN3 Y3 Y2 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.2p ad=1.6p ps=17u pd=13u
-XP4 Y  Y3 VDD VDD sg13_lv_pmos w=88u l=0.13u ng=22 as=13p ad=12p ps=110u pd=105u $ 100 ohm into 4 pF, 0.5 ns edge at tt
+XP4 Y  Y3 VDD VDD sg13_lv_pmos w=88u l=0.13u ng=22 as=13p ad=12p ps=110u pd=105u $ 100 ohm into 5 pF, 0.6 ns edge at tt
 XN4 Y  Y3 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.2p ad=1.6p ps=17u pd=13u $ 0.7 ns fall, so the output gate can follow F down
 .ends pump_drv_plate
 

@@ -93,7 +93,7 @@ SIZES = {
         "NO": ("nmos",   0.6,  0.13, 1,  "Y",  "R",  "VSS"),
     },
     "core": {
-        "MI":  ("nmosHV", 30,  0.6,  6,  "VDD", "GI",  "F"),
+        "MI":  ("nmosHV", 60,  0.6,  12, "VDD", "GI",  "F"),
         "MRI": ("pmosHV", 2,   0.6,  1,  "VDD", "RCI", "GI"),
         "PRI": ("pmosHV", 0.5, 1,    1,  "RCI", "RI",  "GI"),
         "NRI": ("nmosHV", 2,   0.45, 1,  "RCI", "RI",  "VSS"),
@@ -120,7 +120,7 @@ CAPS = {
     },
     "core": {
         "CF":  (57.7,  "F",  "DP"),
-        "CBI": (17,    "GI", "KI"),
+        "CBI": (24,    "GI", "KI"),
         "CBO": (21,    "GO", "KO"),
     },
 }

@@ -32,7 +32,7 @@ The first cut met function and wake at every corner, but the review of the lande
    The open-loop bench starts VPP near its settled level, runs until the level has settled, and prints the drift over its last window beside the figure. The target on the schematic is 1.50 V at slow, which keeps 0.10 V for extraction.
 
 1.8 Charge taken from VPP by the pump's own stages
-   Every stage supplied from VPP (output kick, reset controls, their level shifters) takes its switched charge from the pump's output each event, and the drawn wiring of those nets adds to it, so the drawn pump settled about 110 mV below its schematic in open loop (Design failures, sections 3.19 and 3.20). The pull-down of the output gate to the flying node therefore has its gate on VPP instead of the reset control, since the flying node is at or above VPP whenever that pull-down must be off. The flying capacitors are 5 pF instead of 4 pF, and the output kick stage is drawn beside the core. On the drawn pump the open loop at slow is 1.4145 V, and on the schematic 1.52 V, which keeps the 0.10 V for extraction.
+   Every stage supplied from VPP (output kick, reset controls, their level shifters) takes its switched charge from the pump's output each event, and the drawn wiring of those nets adds to it, so the drawn pump settled about 110 mV below its schematic in open loop (Design failures, sections 3.19 and 3.20). The pull-down of the output gate to the flying node therefore has its gate on VPP instead of the reset control, since the flying node is at or above VPP whenever that pull-down must be off. The flying capacitors are 5 pF instead of 4 pF, the input switch is 60 um with a 0.86 pF boost capacitor, so that it refills the larger capacitor, and the output kick stage is drawn beside the core. On the drawn pump the open loop at slow is 1.4342 V, and on the schematic about 1.52 V, which keeps the 0.10 V for extraction.
 
 1.9 Probe ports of the pump
    The flying nodes and both switch gates of each branch are ports of the pump cell (FA, FB, GOA, GOB, GIA, GIB). They connect to nothing outside it, and let one bench read them in the schematic and the extracted netlist alike.

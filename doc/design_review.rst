@@ -101,19 +101,19 @@ The first cut was measured at every corner on its own benches and on altered cop
      - Wrong figure for open_loop
      - The bench starts VPP at 1.45 V, runs 1.5 us, and prints the level that the averages of its last three 0.4 us windows tend to, with the last window's average and the drift beside it. It simulates the drawn pump's extracted netlist in both configurations.
      - openloop bench at slow (rows open_loop of the generator and of the drawn pump)
-     - Met on the extracted pump after the changes of *Architecture changes*, section 1.8: 1.4145 V, last window 1.4167 V, drift -5.4 mV/us (``signoff sim signoff/pump.toml openloop --corner slow`` on commit 4cede89). The same bench gave 1.4145 V when run for 2.0 us with 0.5 us windows, and 1.5217 V on the schematic (commit 15a7048), which keeps the 0.10 V for extraction. Before those changes the extracted pump settled at 1.3293 V and the schematic at 1.4581 V.
+     - Met on the extracted pump after the changes of *Architecture changes*, section 1.8: 1.4342 V, drift 0.2 mV/us (``signoff sim signoff/pump.toml openloop --corner slow`` on commit 20d1d63). With the 30 um input switch the same bench gave 1.4145 V, the same figure as a run of 2.0 us with 0.5 us windows, and 1.5218 V on the schematic (commit 4cede89), which keeps the 0.10 V for extraction. Before those changes the extracted pump settled at 1.3293 V and the schematic at 1.4581 V.
    * - R12
      - The input-switch gate reached only 2VDD at wake, so the flying node was refilled 468 mV short of VDD at slow.
      - Blocks wake margin and open_loop
      - Bootstrapped 2VDD kick of the input gate supplied from VDD, with a PMOS precharge of its storage capacitor (*Architecture changes*, section 1.1).
      - wake bench: input-gate peak and flying-node level before each fired event
-     - Input-gate peak 2.35 V (sf) to 2.81 V (fs), 2.39 V at slow against 2.03 V needed. The worst fired event is the first of each branch after EN, whose flying node was never refilled (0.52 to 0.68 V short). Leaving those out, the flying node is within 25.5 to 27.0 mV of VDD at tt, fast and sf but 43.0 mV short at fs and 65.5 mV at slow (``signoff sim`` on commit dfe0ffd). Open (refill_level).
+     - Input-gate peak 2.40 V (sf) to 2.87 V (fs), 2.44 V at slow against 2.03 V needed. Leaving out the first event of each branch after enable, whose flying node was never refilled (0.50 to 0.67 V short), the flying node is within 18.4 mV (sf), 24.7 mV (fast) and 29.9 mV (tt) of VDD but 36.3 mV short at fs and 57.2 mV at slow (charge bench, ``signoff sim`` on commit 20d1d63), with 5 pF flying capacitors and a 60 um input switch (Design failures, section 3.22). Open (refill_level).
    * - R13
      - 18.7 to 27.9 % of each event's charge returned from VPP.
      - Blocks vpp_low margin
      - The wake bench splits the returned charge into conduction through the output switches' channels and coupling through their gate capacitance. The output-gate pull-down to the flying node was widened to 60 um.
-     - wake bench, returned_pct at every corner
-     - Open. Channel conduction returns 8.4 % (fast) to 41.3 % (slow) of the delivered charge, 16.9 % at tt; gate coupling adds 1.1 to 2.0 % that nets to under 0.5 % (``signoff sim`` on commit dfe0ffd). After a kick the output gate stays about 0.5 V above the flying node, because its reset PMOS has a slow gate and the pull-down is cut off near VPP, so the plate fall leaves the gate 1.1 V above the flying node for about 2 ns.
+     - charge bench on the schematic, returned_pct at every corner (make charge, outside CI)
+     - Open. Channel conduction returns 3.41 % (fast) to 21.33 % (slow) of the delivered charge, 7.93 % at tt; gate coupling adds 2.1 to 3.0 % that nets to under 0.6 % (charge bench, ``signoff sim`` on commit 20d1d63). It was 8.4 to 41.3 % before the pull-down's gate moved to VPP (commit dfe0ffd). After a kick the output gate stays about 0.5 V above the flying node, because its reset PMOS has a slow gate, so the plate fall leaves the gate 1.1 V above the flying node for about 2 ns. Five resizings of the reset lowered the open loop or raised the return (Design failures, section 3.21).
    * - R14
      - Below about 0.7 V the VPP-supplied drivers cannot drive the switches, so the pump never restarted after power-up with EN high, a load pulse or a stopped clock.
      - Blocks startup

@@ -127,7 +127,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    A fix needs a reset that pulls the gate to the flying node without fixed capacitance on RC, or a gate drive above VPP for the pull-down. With the pull-down's gate on VPP (section 3.20) the return at slow is lower (charge bench) but still above 1 %.
 
 3.22 Refill limited by the plate pull-down
-   The refill current, up to 1.3 mA at slow, flows through the plate driver's pull-down, so the plate node rises by about 0.25 V, and late in the refill the path is about 80 ohm of the input switch in series with about 170 ohm of that pull-down. An input switch of 60 um with a 0.86 pF boost capacitor refilled later events within 32.0 mV at slow (53.3 mV before) and 38.6 mV at fs (wake bench, schematic, on commit a799f10 with only those two devices changed, a trial that was not merged), still short of 30 mV. Widening the switch further to 72 or 84 um gained about 1.5 mV per 12 um. The change doubles the load of the 2VDD input kick, whose driver had been the weak point of the drawn pump (section 3.18), and was not taken into the drawn pump.
+   The refill current, up to 1.3 mA at slow, flows through the plate driver's pull-down, so the plate node rises by about 0.25 V, and late in the refill the path is about 80 ohm of the input switch in series with about 170 ohm of that pull-down. An input switch of 60 um with a 0.86 pF boost capacitor refilled later events within 32.0 mV at slow (53.3 mV before) and 38.6 mV at fs (wake bench, schematic, on commit a799f10 with only those two devices changed, a trial that was not merged), still short of 30 mV. Widening the switch further to 72 or 84 um gained about 1.5 mV per 12 um. With the 5 pF flying capacitors of section 3.20 and the 30 um switch later events at slow were 89.4 mV short, so the 60 um switch and its 0.86 pF boost capacitor were taken into the drawn pump: 57.2 mV short at slow, 36.3 mV at fs and 29.9 mV at tt (charge bench, schematic, commit 20d1d63). The drawn pump's open loop rose to 1.4342 V at slow.
 
 6 Layout
 --------

@@ -20,7 +20,7 @@ The blocks are listed in the following table.
 |---|---|
 | clk4ph | Two cross-coupled NOR gates with RC delay elements (rppd and cap_cmim) in their feedback, giving non-overlapping event windows for the two branches, with the plate, output-gate reset and kick phases nested one element apart, per-branch gating by each branch's own decision, and the comparator clock |
 | pump_drv | Tapered sg13_lv plate drivers from VDD, output-gate kick drivers and reset controls supplied from VPP, and a bootstrapped kick of twice VDD for each input gate, supplied from VDD |
-| pump_core | Two branches, each a 4 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp of two series sg13_lv PMOS, each with its n-well on its own rail |
+| pump_core | Two branches, each a 5 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp of two series sg13_lv PMOS, each with its n-well on its own rail |
 | pump | pump_drv and pump_core as one drawn cell |
 | vpp_det | VPP-low detector: a PMOS current comparator of VPP against VDD that holds the clamp on while VPP is 39 to 83 mV or more under VDD, so the generator restarts from any VPP |
 | vpp_res | 200 pF reservoir of 25 cap_cmim units |

@@ -2,7 +2,7 @@
 
 lilvpp is a boosted write-wordline generator for a low-voltage ternary CAM on IHP SG13G2. A one-stage, two-branch, gate-boosted sg13_hv NMOS doubler charges a 200 pF reservoir (VPP) from the 0.9 to 1.1 V rail. A rhigh divider and a clocked StrongARM comparator skip whole pump events while VPP is above the 1.18 V trip, so VPP is regulated near 1.20 V. A cross-coupled level shifter and a PMOS driver put VPP on the write wordline of a 16-cell TCAM row.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice with the kit's models. The pump (pump_drv and pump_core) is also drawn, by the gdstk script `layout/pump.py` over the kit's PCells, and is DRC and LVS clean. Its extracted netlist does not yet reach the open-loop row, so the whole circuit is still simulated with the pump's schematic, and each figure below says which netlist made it.
+Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice with the kit's models. The pump (pump_drv and pump_core) is also drawn, by the gdstk script `layout/pump.py` over the kit's PCells, and is DRC and LVS clean. Every bench that instantiates the pump simulates its extracted netlist, and each figure below says which netlist made it.
 
 ## 1 Block diagram
 
@@ -21,7 +21,7 @@ The blocks are listed in the following table.
 | clk4ph | Two cross-coupled NOR gates with RC delay elements (rppd and cap_cmim) in their feedback, giving non-overlapping event windows for the two branches, with the plate, output-gate reset and kick phases nested one element apart, per-branch gating by each branch's own decision, and the comparator clock |
 | pump_drv | Tapered sg13_lv plate drivers from VDD, output-gate kick drivers and reset controls supplied from VPP, and a bootstrapped kick of twice VDD for each input gate, supplied from VDD |
 | pump_core | Two branches, each a 5 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp of two series sg13_lv PMOS, each with its n-well on its own rail |
-| pump | pump_drv and pump_core as one drawn cell |
+| pump | pump_drv and pump_core as one drawn cell, with the flying nodes and switch gates of both branches (FA, FB, GOA, GOB, GIA, GIB) as ports for the benches only |
 | vpp_det | VPP-low detector: a PMOS current comparator of VPP against VDD that holds the clamp on while VPP is 39 to 83 mV or more under VDD, so the generator restarts from any VPP |
 | vpp_res | 200 pF reservoir of 25 cap_cmim units |
 | vpp_div | rhigh divider with ratio 0.6/1.18 and cap_cmim compensation, 4.5 pF at the tap |

@@ -172,7 +172,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    With 5 pF flying capacitors one refresh event lifts VPP by about 14 mV, so at no load a refresh cycle lasts about 1.9 us at tt, and the 3.5 us run held only the first burst after enable, whose events meet flying nodes never refilled. The bench now runs for 5.0 us and averages the whole cycle that starts with the next refresh.
 
 4.7 Idle figure from a single burst
-   A trial of the idle bench that preset both flying nodes to VDD held one burst of three events and no refresh after it. The supply measure then took each event of the burst as a cycle start and printed 671 uA over 20 ns. At no load the measure now needs a pause between two bursts, and fails on a record of one burst. The trial was not kept.
+   Two trials of a shorter idle bench (2.6 us) preset both flying nodes to VDD, with VPP set to 1.1785 V and to 1.181 V. Each fired three events at enable, whatever VPP, and VPP rose to 1.20 V, so no refresh followed within the run. In the first, the supply measure took each event of the burst as a cycle start and printed 671 uA over 20 ns. At no load the measure now needs a pause between two bursts, and the second trial failed on it as it should. Neither trial was kept, and the idle bench runs for 5.0 us.
 
 5 Start-up from 0 V
 --------------------------

@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - CI time
      - System bench kept to about 2.2 us simulated, mismatch only on the trip and write-margin rows.
      - .ci/run prints each bench's CPU time and the wall time
-     - The system bench takes 756 s of analysis time at tt, over the plan's 5 CPU minutes. ``.ci/run`` on a clean clone of commit bbe8d2b took 3103 s of wall time on 8 cores and 9506 s of ngspice analysis time, with the drawn pump's extracted open loop (945 s) and the planted clock-generator fault (676 s) each a single run after the configuration's other benches. The wake and start-up benches stop once their figure is decided. ``.ci/run`` now runs the two configurations and the recovery step side by side; that arrangement was not timed in a whole run.
+     - Not met. ``.ci/run`` on a clean clone of commit 0bd8f8f, with the extracted pump in every bench that holds it, took 3511 s of wall time on 8 cores and 24975 s of ngspice analysis time, with the two configurations and the recovery step side by side (the recovery step alone 7892 s). The system bench took 1319 s at tt. The generator's run ends with the idle bench, which signoff starts among the last (1252 s), and then its planted fault's open loop (532 s). The drawn pump's run and the recovery step now run at a lower priority beside the generator's run. On commit bbe8d2b, with the pump's schematic, the run took 3103 s.
    * - R8
      - Efficiency stretch row out of reach with the plan's allocations.
      - Minor
@@ -119,7 +119,7 @@ The first cut was measured at every corner on its own benches and on altered cop
      - Blocks startup
      - vpp_det, a PMOS current comparator of VPP against VDD with its own 3 Mohm bias, holds the clamp on while VPP is 39 to 83 mV under VDD (slow to fast) with EN high. It draws 0.47 uA from VDD and 0.33 uA from VPP at tt.
      - startup bench at every corner (row startup); recover bench (clock pause of 2.5 us, then 500 uA for 0.5 us), held to 3 us at every corner by ``.ci/run``, because signoff runs no bench without a row
-     - Start-up met at every corner: 0.095 us (fast) to 0.692 us (slow). Recovery met at every corner once the recover bench started from a VDD ramp (Design failures, section 3.17): 0.098 to 0.460 us after the clock pause and 0.067 to 0.462 us after the load pulse, with VPP at its lowest 0.77 V at slow after the clock restarts (recovery step of ``.ci/run`` on commit 13e9914). Start-up in the CI run on commit bbe8d2b: 0.087 us (fast) to 0.641 us (slow).
+     - Start-up met at every corner on the extracted pump: 0.0686 us (fast) to 0.6321 us (slow). Recovery met at every corner: 0.079 to 0.433 us after the clock pause and 0.066 to 0.441 us after the load pulse, with VPP at its lowest 0.77 V at slow after the clock restarts (``.ci/run`` on a clean clone of commit 0bd8f8f). The recover bench starts from a VDD ramp (Design failures, section 3.17).
    * - R15
      - Trip sigma 7.8 mV on 200 samples at slow, about 1 mV of margin, and 2 of 200 runs stopped with a time step too small.
      - Blocks trip_spread margin
@@ -131,13 +131,13 @@ The first cut was measured at every corner on its own benches and on altered cop
      - Blocks open_loop margin
      - Two cross-coupled NOR gates with two RC delay elements (rppd and cap_cmim, 2.4 times slower at slow than at fast) in each feedback path, phases nested one element apart, per-branch gating kept.
      - timing bench at fast, fs and slow against 0.5 ns for the smallest gap and 4 ns for the transfer window, outside the sign-off run (timing_rows in the pending list)
-     - Smallest gap 0.5005 ns at fast and 0.581 ns at fs; transfer window 7.30 ns at fast but 3.84 ns at slow against 4 ns, and the input-gate reset comes on about 0.1 ns before the plate rises at slow (``signoff sim`` on commit dfe0ffd). Open (timing_slow).
+     - On the extracted pump the output-gate reset comes on 0.507 ns after the kick falls at fast, but the input kick rises 0.329 ns (fast) and 0.473 ns (fs) after the input reset is released, and the transfer window at slow is 3.997 ns against 4 ns (``signoff sim`` on commit ba4d318). Open (timing_rows).
    * - R17
      - system.vpp_min_v is the band-entry level itself.
      - Minor
      - The system bench also prints the lowest VPP from the first skipped event to the end (vpp_reg_min_v).
      - system bench at every corner
-     - 1.17964 V at tt (``signoff sim`` on commit dfe0ffd); the other corners are in the CI run.
+     - 1.1748 V (fast) to 1.1814 V (sf), 1.1778 V at tt (``.ci/run`` on a clean clone of commit 0bd8f8f, extracted pump).
    * - R18
      - The 10 um clamp held VPP at 0.678 V at slow with a 24 kohm load, and its n-well was forward-biased whenever VPP was under VDD.
      - Blocks wake from standby and startup

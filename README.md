@@ -47,34 +47,34 @@ The top level has the following ports.
 
 ## 3 Power-up
 
-With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.33 us after VDD has settled, and within 12.6 mV by the time the wake bench raises EN at 1 us (wake bench, `signoff sim` on commit dfe0ffd, schematic). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
+With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.33 us after VDD has settled, and within 12.6 mV by the time the wake bench raises EN at 1 us (wake bench in `.ci/run` on a clean clone of commit 0bd8f8f, extracted pump). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
 
 ## 4 Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit bbe8d2b, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C). The whole circuit ran with the pump's schematic, and the drawn pump's own row with its extracted netlist, as the netlist column says. The run ended in SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason, so the design is not signed off.
+The figures below come from one run, `.ci/run` on a clean clone of commit 0bd8f8f, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C), unless a row names another run. Every bench that holds the pump simulated its extracted netlist with the other blocks as schematics (the netlist column says "extracted pump"); signoff's own report calls these figures schematic, because the other blocks are not drawn. The generator's run ended in SIGNOFF OPEN, since the model and logic rows are not built yet and stand in `signoff/pending`, and the drawn pump's run in SIGNOFF PASS.
 
 | row | limit | figure | netlist | status |
 |---|---|---|---|---|
-| vpp_low | at least 1.14 V | 1.1400 V (slow) to 1.1402 V, the band-entry level itself. The regulated minimum, from the first skipped event to the end, is 1.1751 V (fast) to 1.1822 V (sf), 1.1793 V at tt | schematic | met |
-| vpp_high | at most 1.26 V | 1.2042 V (sf) to 1.2148 V (fast), 1.2080 V at tt | schematic | met |
-| function_tt | 0 errors | 0 at tt | schematic | met |
-| function | 0 errors | 0 at all five corners; write 77 ps (fast) to 527 ps (slow), matchline sense margin 0.62 V (slow) to 1.10 V | schematic | met |
-| wake | at most 3.0 us | 0.179 us at tt; 0.049 us (fs) to 0.450 us (slow) | schematic | met |
-| startup | at most 3.0 us | 0.267 us at tt; 0.087 us (fast) to 0.641 us (slow) | schematic | met |
-| open_loop | at least 1.40 V at slow | 1.4581 V settled, drift -1.4 mV/us | schematic | met |
-| open_loop, drawn pump | at least 1.40 V at slow | 1.3485 V settled, drift -9.5 mV/us (`signoff sim signoff/pump.toml openloop --corner slow` on commit 5cbb399) | extracted | pending |
-| trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | mean 1.1787 V, 1.1645 to 1.1928 V; on 200 samples 1.1656 to 1.1930 V with no failed run (`make trip200` on commit 5551d99) | schematic | met |
+| vpp_low | at least 1.14 V | 1.1401 V (tt) to 1.1403 V (fs), the band-entry level itself. The regulated minimum, from the first skipped event to the end, is 1.1748 V (fast) to 1.1814 V (sf), 1.1778 V at tt | extracted pump | met |
+| vpp_high | at most 1.26 V | 1.2037 V (slow) to 1.2239 V (fast), 1.2115 V at tt | extracted pump | met |
+| function_tt | 0 errors | 0 at tt | extracted pump | met |
+| function | 0 errors | 0 at all five corners | extracted pump | met |
+| wake | at most 3.0 us | 0.147 us at tt; 0.0465 us (fs) to 0.4307 us (slow) | extracted pump | met |
+| startup | at most 3.0 us | 0.219 us at tt; 0.0686 us (fast) to 0.6321 us (slow) | extracted pump | met |
+| open_loop | at least 1.40 V at slow | 1.4342 V, drift 0.2 mV/us (limit of the last three window averages; the last window stands, as it no longer moves) | extracted pump | met |
+| open_loop, drawn pump | at least 1.40 V at slow | 1.4342 V, drift 0.2 mV/us | extracted | met |
+| trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | 1.1645 to 1.1928 V; on 200 samples 1.1656 to 1.1930 V with no failed run (`make trip200` on commit 5551d99) | schematic | met |
 | write_margin | sigma over mean at most 0.2, 50 samples at slow | 0.0367 | schematic | met |
 | write_margin_sign | mean at least 0 V | 0.400 V | schematic | met |
-| idle_current | at most 35 uA at tt | 33.8 uA over two whole refresh cycles | schematic | met |
-| efficiency (stretch) | at least 50 % at tt | 32.2 % | schematic | missed, stretch row (design review, R8) |
+| idle_current | at most 35 uA at tt | 31.68 uA over one whole refresh cycle of 1.86 us | extracted pump | met |
+| efficiency (stretch) | at least 50 % at tt | 31.26 % | extracted pump | missed, stretch row (design review, R8) |
 | model_wake, ctrl_bench, ctrl_reset, flow rows | | none | | pending: the model and vpp_ctrl are not built |
 
-The wake bench also prints the pump's own figures. The delivered current at VPP = VDD is 157 uA at tt and 83 uA (slow) to 302 uA (fs). The output-gate peak is 2.50 to 2.67 V and the input-gate peak 2.42 to 2.90 V, inside the 3.3 V rating. Two pump figures are still open: the charge returned from VPP through the output switches (8.8 % at fast to 37.8 % at slow, against 1 %) and the refill of the flying node at the slow corner (design review, R12 and R13).
+The wake bench also prints the pump's own figures, on the extracted pump. The net current out of the pump at VPP = VDD, its VPP-side drivers included, is 165 uA at tt and 50 uA (slow) to 304 uA (fs). The output-gate peak is 2.47 to 2.66 V and the input-gate peak 2.30 to 2.76 V, inside the 3.3 V rating. Two pump figures are still open, and are read on the pump's schematic by the charge bench (`make charge`), because the extracted netlist names no device whose channel current could be read: the charge returned from VPP through the output switches, 3.41 % (fast) to 21.33 % (slow) against 1 %, and the refill of the flying node, 57.2 mV short of VDD at slow and 36.3 mV at fs against 30 mV (`signoff sim signoff/lilvpp.toml charge` at each corner on commit 20d1d63; design review, R12 and R13).
 
-Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.067 us (fs) to 0.460 us (slow), schematic (the recovery step of `.ci/run`, run alone on a clean clone of commit 13e9914).
+Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.079 us (fs) to 0.4325 us (slow) and 0.0663 us (fast) to 0.4412 us (slow), on the extracted pump.
 
-The same run took 3103 s of wall time on 8 cores, with the two configurations run one after the other and without the recovery step, and 9506 s of ngspice analysis time over all benches. The system bench took 756 s at tt. `.ci/run` now runs both configurations and the recovery step side by side.
+The same run took 3511 s of wall time on 8 cores, over the 45 minutes set for it, and 24975 s of ngspice analysis time over all benches, with the two configurations and the recovery step side by side. The system bench took 1319 s at tt. The generator's run ends with its planted fault's open loop (532 s), after the idle bench, which signoff starts among the last.
 
 ![VPP in the system bench at tt](doc/figures/system_vpp.png)
 
@@ -95,7 +95,7 @@ make        # the whole circuit at tt, then plots of VPP, WL and the matchline i
 make test   # the measurement tests and the lock check
 ```
 
-`make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make layout` writes the pump's GDS to `build/gds/` and its picture to `doc/figures/`. Outside CI, `make trip200` runs the trip bench on 200 samples at slow and `make crossings` runs each block's shortest bench at the corner crossings of *Corner crossings*. `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
+`make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make layout` writes the pump's GDS to `build/gds/` and its picture to `doc/figures/`; the targets that simulate the pump build its layout first. `make charge` runs the charge bench on the pump's schematic at every corner. Outside CI, `make trip200` runs the trip bench on 200 samples at slow and `make crossings` runs each block's shortest bench at the corner crossings of *Corner crossings*. `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
 
 ## 6 Files
 
@@ -103,7 +103,7 @@ make test   # the measurement tests and the lock check
 |---|---|
 | cells/ | one subcircuit a file |
 | layout/ | the gdstk script that draws the pump |
-| benches/ | ngspice decks, one a row of the specification, the recovery and timing decks, `cam_decks.py`, which writes `row.sp` and `system.sp`, and the crossings configuration |
+| benches/ | ngspice decks, one a row of the specification, the recovery, timing and charge decks, `cam_decks.py`, which writes `row.sp` and `system.sp`, and the crossings configuration |
 | python/lilvpp/ | measurement of wake, band, ripple, supply current and sigma; table and plot scripts |
 | tests/ | tests of the measurement code on synthetic waveforms, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -44,7 +44,7 @@ The crossings are listed in the following table.
 2 Results
 ---------
 
-Each block's shortest bench was run once at every crossing, all on the schematic with no mismatch. The TCAM row and the cell ran with ``signoff sim benches/crossings/crossings.toml row wmargin --samples 0`` on commit 884ea8a, whose row, cell, level shifter and wordline driver are unchanged since. The comparator and divider (trip), the clock generator with the pump (timing) and the whole generator from 0 V (startup) ran with ``signoff sim benches/crossings/crossings.toml trip timing startup --samples 0`` on commit 5551d99. The results are listed in the following table.
+Each block's shortest bench was run once at every crossing with no mismatch. The TCAM row and the cell ran on the schematic with ``signoff sim benches/crossings/crossings.toml row wmargin --samples 0`` on commit 884ea8a, and the comparator and divider (trip) with ``signoff sim benches/crossings/crossings.toml trip --samples 0`` on commit 5551d99. The clock generator with the pump (timing) and the whole generator from 0 V (startup) ran with the drawn pump's extracted netlist, in ``signoff sim benches/crossings/crossings.toml row wmargin trip timing startup --samples 0`` on commit 0bd8f8f. The results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -89,20 +89,25 @@ Each block's shortest bench was run once at every crossing, all on the schematic
      - 6.10 uA
      - 4.07 uA
      - 6.75 uA
-   * - timing: smallest gap at the switch gates
-     - 0.865 ns
-     - 0.455 ns
-     - -0.219 ns
-     - 0.563 ns
+   * - timing: smallest gap at the switch gates, the plate gap apart
+     - 0.686 ns
+     - 0.469 ns
+     - 0.621 ns
+     - 0.488 ns
+   * - timing: input-gate reset on to plate rise
+     - -0.503 ns
+     - -0.835 ns
+     - -9.28 ns
+     - -0.014 ns
    * - timing: transfer window
-     - 5.56 ns
-     - 6.78 ns
-     - 4.98 ns
-     - 6.63 ns
+     - 5.64 ns
+     - 6.84 ns
+     - 5.13 ns
+     - 6.68 ns
    * - startup: power-up from 0 V to band entry
-     - 0.188 us
-     - 0.529 us
-     - 0.630 us
-     - 0.106 us
+     - 0.159 us
+     - 0.418 us
+     - 0.532 us
+     - 0.087 us
 
-Every block keeps working at the crossings, and start-up is inside its 3 us everywhere. Two timing figures miss the 0.5 ns gap that the timing goals ask at the sign-off corners. At ff_lv_hot the gap from the input-gate reset to the plate rise is 0.455 ns, because fast transistors at 0.9 V leave the RC elements a larger share of the delay than at 1.1 V. At ss_rc_fast the same gap reads -0.219 ns, where the plate-rise measure catches a glitch of the plate node, as it does at the slow corner. Both stay listed in the pending list with the slow-corner timing, and neither was mended.
+Every block keeps working at the crossings, and start-up is inside its 3 us everywhere. The timing and start-up figures are from the drawn pump's extracted netlist (``signoff sim benches/crossings/crossings.toml row wmargin trip timing startup --samples 0`` on commit 0bd8f8f); the row, cell and trip figures, whose blocks did not change, were the same in that run as in the first run of these crossings on the schematic. On the extracted pump the input kick rises less than 0.5 ns after the input reset is released at ff_lv_hot (0.469 ns) and ff_rc_slow (0.488 ns). The input-gate reset comes on after the plate starts to rise at every crossing, while the input kick has already fallen, so the input switch is off; at ss_rc_fast the plate-rise measure also catches the bump of the plate node during refill and reads -9.28 ns. These stay listed in the pending list with the sign-off corners' timing, and none was mended.

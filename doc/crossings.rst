@@ -44,7 +44,7 @@ The crossings are listed in the following table.
 2 Results
 ---------
 
-Each block's shortest bench was run once at every crossing with no mismatch. The TCAM row and the cell ran on the schematic with ``signoff sim benches/crossings/crossings.toml row wmargin --samples 0`` on commit 884ea8a, and the comparator and divider (trip) with ``signoff sim benches/crossings/crossings.toml trip --samples 0`` on commit 5551d99. The clock generator with the pump (timing) and the whole generator from 0 V (startup) ran with the drawn pump's extracted netlist, in ``signoff sim benches/crossings/crossings.toml row wmargin trip timing startup --samples 0`` on commit 0bd8f8f. The results are listed in the following table.
+Each block's shortest bench was run once at every crossing with no mismatch. The TCAM row and the cell ran on the schematic with ``signoff sim benches/crossings/crossings.toml row wmargin --samples 0`` on commit 884ea8a, and the comparator and divider (trip) with ``signoff sim benches/crossings/crossings.toml trip --samples 0`` on commit 5551d99. The clock generator with the pump (timing) and the whole generator from 0 V (startup) ran with the drawn pump's extracted netlist, in ``signoff sim benches/crossings/crossings.toml row wmargin trip timing startup --samples 0`` on commit 80f9f64, whose cells and benches are those of 0bd8f8f. The results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -110,4 +110,4 @@ Each block's shortest bench was run once at every crossing with no mismatch. The
      - 0.532 us
      - 0.087 us
 
-Every block keeps working at the crossings, and start-up is inside its 3 us everywhere. The timing and start-up figures are from the drawn pump's extracted netlist (``signoff sim benches/crossings/crossings.toml row wmargin trip timing startup --samples 0`` on commit 0bd8f8f); the row, cell and trip figures, whose blocks did not change, were the same in that run as in the first run of these crossings on the schematic. On the extracted pump the input kick rises less than 0.5 ns after the input reset is released at ff_lv_hot (0.469 ns) and ff_rc_slow (0.488 ns). The input-gate reset comes on after the plate starts to rise at every crossing, while the input kick has already fallen, so the input switch is off; at ss_rc_fast the plate-rise measure also catches the bump of the plate node during refill and reads -9.28 ns. These stay listed in the pending list with the sign-off corners' timing, and none was mended.
+Every block keeps working at the crossings, and start-up is inside its 3 us everywhere. The timing and start-up figures are from the drawn pump's extracted netlist (``signoff sim benches/crossings/crossings.toml row wmargin trip timing startup --samples 0`` on commit 80f9f64); the row, cell and trip figures, whose blocks did not change, were the same in that run as in the first run of these crossings on the schematic. On the extracted pump the input kick rises less than 0.5 ns after the input reset is released at ff_lv_hot (0.469 ns) and ff_rc_slow (0.488 ns). The input-gate reset comes on after the plate starts to rise at every crossing, while the input kick has already fallen, so the input switch is off; at ss_rc_fast the plate-rise measure also catches the bump of the plate node during refill and reads -9.28 ns. These stay listed in the pending list with the sign-off corners' timing, and none was mended.

@@ -174,6 +174,9 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.7 Idle figure from a single burst
    Two trials of a shorter idle bench (2.6 us) preset both flying nodes to VDD, with VPP set to 1.1785 V and to 1.181 V. Each fired three events at enable, whatever VPP, and VPP rose to 1.20 V, so no refresh followed within the run. In the first, the supply measure took each event of the burst as a cycle start and printed 671 uA over 20 ns. At no load the measure now needs a pause between two bursts, and the second trial failed on it as it should. Neither trial was kept, and the idle bench runs for 5.0 us.
 
+4.8 Recovery step starved by a lower priority
+   To shorten CI, the drawn pump's run and the recovery step ran at nice 10 beside the generator's run. The generator's benches then ended about ten minutes earlier and the whole run took 3148 s (commit db0b469), but the five recovery runs got too little of the cores while the generator's run was busy, passed the 30-minute time-out of ``signoff sim`` and failed. The arrangement was taken out, and the runs go side by side at one priority again.
+
 5 Start-up from 0 V
 --------------------------
 

@@ -263,18 +263,31 @@ def system_deck():
         f".tran 0.1n {at(13.5)}",
         "",
         "* quit ends the run here. Without it ngspice -b runs the analysis a second",
-        "* time, and every param measure fails on that pass. rusage prints the CPU time",
-        "* that CI reports, which batch mode prints only at its own end.",
+        "* time, and every param measure fails on that pass.",
+        "* rusage prints the analysis's elapsed time, which batch mode prints only at",
+        "* its own end. The shell line prints this ngspice process's CPU time, read",
+        "* from /proc (ngspice's own cputime is elapsed time in this build); CI sums",
+        "* both for each bench.",
         ".control",
         "run",
         "wrdata system.txt v(vpp) v(wl) v(xrow.ml) v(match) v(xgen.up)",
         "rusage time totiter",
+        CPU_LINE,
         "quit",
         ".endc",
     ]
     lines += checks("0.6", at)
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# The shell line that prints ngspice's CPU time, as in the hand-written benches
+CPU_LINE = (
+    """shell python3 -c "print('ngspice CPU time (seconds)', chr(61), '%.2f' % next("""
+    """(int(f[13]) + int(f[14])) / __import__('os').sysconf('SC_CLK_TCK') """
+    """for f in [open('/proc/%d/stat' % __import__('os').getppid()).read().split()] """
+    """for f in [f, open('/proc/%s/stat' % f[3]).read().split()] if f[1] in ['(ngspice)']))\""""
+)
 
 
 if __name__ == "__main__":

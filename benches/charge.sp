@@ -71,8 +71,11 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * entry, a run of skipped events and the refills after them in the record. A
 * run that never gets there ends at 4.4 us and prints no wake time.
 * quit ends the run here. Without it ngspice -b runs the analysis a second
-* time, and every param measure fails on that pass. rusage prints the CPU time
-* that CI reports, which batch mode prints only at its own end.
+* time, and every param measure fails on that pass.
+* rusage prints the analysis's elapsed time, which batch mode prints only at
+* its own end. The shell line prints this ngspice process's CPU time, read
+* from /proc (ngspice's own cputime is elapsed time in this build); CI sums
+* both for each bench.
 .control
 stop when time > 1u when v(vpp) > 1.19
 run
@@ -84,6 +87,7 @@ if time[length(time)-1] < 4.39u
 end
 wrdata charge.txt v(vpp) i(VIPP) v(fa) v(fb) v(dpa) v(dpb) v(goa) v(gob) v(gia) v(gib) @n.xcore.xa.xmo.nsg13_hv_nmos[ids] @n.xcore.xb.xmo.nsg13_hv_nmos[ids]
 rusage time totiter
+shell python3 -c "print('ngspice CPU time (seconds)', chr(61), '%.2f' % next((int(f[13]) + int(f[14])) / __import__('os').sysconf('SC_CLK_TCK') for f in [open('/proc/%d/stat' % __import__('os').getppid()).read().split()] for f in [f, open('/proc/%s/stat' % f[3]).read().split()] if f[1] in ['(ngspice)']))"
 quit
 .endc
 

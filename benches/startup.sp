@@ -47,8 +47,11 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 .option reltol=1e-3
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
-* time, and every param measure fails on that pass. rusage prints the CPU time
-* that CI reports, which batch mode prints only at its own end.
+* time, and every param measure fails on that pass.
+* rusage prints the analysis's elapsed time, which batch mode prints only at
+* its own end. The shell line prints this ngspice process's CPU time, read
+* from /proc (ngspice's own cputime is elapsed time in this build); CI sums
+* both for each bench.
 .control
 stop when v(vpp) > 1.19
 run
@@ -60,6 +63,7 @@ if time[length(time)-1] < 3.49u
 end
 wrdata startup.txt v(vpp)
 rusage time totiter
+shell python3 -c "print('ngspice CPU time (seconds)', chr(61), '%.2f' % next((int(f[13]) + int(f[14])) / __import__('os').sysconf('SC_CLK_TCK') for f in [open('/proc/%d/stat' % __import__('os').getppid()).read().split()] for f in [f, open('/proc/%s/stat' % f[3]).read().split()] if f[1] in ['(ngspice)']))"
 quit
 .endc
 

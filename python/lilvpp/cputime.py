@@ -1,35 +1,61 @@
 # ==============================================================================
 # cputime.py                     CPU time of each bench's ngspice runs
 # ==============================================================================
+# Each bench with a .control block prints two lines at its end: ngspice's
+# "Total analysis time", which is the elapsed time of the analysis and grows
+# when more runs than cores share the machine, and "ngspice CPU time", which
+# the deck reads from /proc. Benches without a .control block (row, trip,
+# wmargin) print only the first, at batch mode's end. Both are summed for each
+# bench, and a run that printed neither is counted as such. The reruns of a
+# planted fault are listed apart.
 
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-PATTERN = re.compile(r"Total analysis time \(seconds\) = ([\d.eE+-]+)")
+ELAPSED = re.compile(r"Total analysis time \(seconds\) = ([\d.eE+-]+)")
+CPU = re.compile(r"ngspice CPU time \(seconds\) = ([\d.eE+-]+)")
+
+
+def read(root):
+    """{bench: [cpu seconds, elapsed seconds, runs, runs with a CPU line, runs with no time]}"""
+    benches = defaultdict(lambda: [0.0, 0.0, 0, 0, 0])
+    root = Path(root)
+    logs = [(log, f"{log.parts[-5]}/{log.parts[-3]}") for log in root.glob("*/spec/*/*/run.log")]
+    # A planted fault's reruns: CONFIG/faults/FAULT/run/spec/BENCH/POINT/run.log
+    logs += [(log, f"{log.parts[-8]}/{log.parts[-3]} (fault {log.parts[-6]})")
+             for log in root.glob("*/faults/*/run/spec/*/*/run.log")]
+    for log, bench in sorted(logs):
+        text = log.read_text(errors="replace")
+        cpu = [float(value) for value in CPU.findall(text)]
+        elapsed = [float(value) for value in ELAPSED.findall(text)]
+        entry = benches[bench]
+        entry[0] += sum(cpu)
+        entry[1] += sum(elapsed)
+        entry[2] += 1
+        entry[3] += bool(cpu)
+        entry[4] += not cpu and not elapsed
+    return benches
 
 
 def main(argv=None):
     root = Path((argv or sys.argv[1:] or ["build/signoff"])[0])
-    totals, runs, untimed = defaultdict(float), defaultdict(int), defaultdict(int)
-    for log in sorted(root.glob("*/spec/*/*/*.log")):
-        if log.name not in ("run.log", "command.log") and not log.name.startswith("sim"):
-            continue
-        bench = f"{log.parts[-5]}/{log.parts[-3]}"
-        times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
-        if times:
-            totals[bench] += sum(times)
-            runs[bench] += 1
-        elif log.name == "run.log":
-            untimed[bench] += 1
-    if not totals and not untimed:
+    benches = read(root)
+    if not benches:
         print(f"cputime: no ngspice logs under {root}")
         return 1
-    for bench in sorted(set(totals) | set(untimed)):
-        note = f", {untimed[bench]} runs without a time line" if untimed[bench] else ""
-        print(f"{bench:40s} {totals[bench]:9.1f} s in {runs[bench]} runs{note}")
-    print(f"{'total':40s} {sum(totals.values()):9.1f} s")
+    print(f"{'bench':34s} {'CPU s':>9s} {'elapsed s':>10s}  runs")
+    for bench, (cpu, elapsed, runs, with_cpu, untimed) in sorted(benches.items()):
+        notes = []
+        if with_cpu < runs - untimed:
+            notes.append(f"{runs - untimed - with_cpu} without a CPU line")
+        if untimed:
+            notes.append(f"{untimed} without any time line")
+        cpu_text = f"{cpu:9.1f}" if with_cpu else f"{'-':>9s}"
+        print(f"{bench:34s} {cpu_text} {elapsed:10.1f}  {runs}" + (f" ({', '.join(notes)})" if notes else ""))
+    print(f"{'total':34s} {sum(entry[0] for entry in benches.values()):9.1f} "
+          f"{sum(entry[1] for entry in benches.values()):10.1f}")
     return 0
 
 

@@ -45,7 +45,8 @@ def main(argv=None):
     if not benches:
         print(f"cputime: no ngspice logs under {root}")
         return 1
-    print(f"{'bench':34s} {'CPU s':>9s} {'elapsed s':>10s}  runs")
+    width = max(len(bench) for bench in benches)
+    print(f"{'bench':{width}s} {'CPU s':>9s} {'elapsed s':>10s}  runs")
     for bench, (cpu, elapsed, runs, with_cpu, untimed) in sorted(benches.items()):
         notes = []
         if with_cpu < runs - untimed:
@@ -53,8 +54,8 @@ def main(argv=None):
         if untimed:
             notes.append(f"{untimed} without any time line")
         cpu_text = f"{cpu:9.1f}" if with_cpu else f"{'-':>9s}"
-        print(f"{bench:34s} {cpu_text} {elapsed:10.1f}  {runs}" + (f" ({', '.join(notes)})" if notes else ""))
-    print(f"{'total':34s} {sum(entry[0] for entry in benches.values()):9.1f} "
+        print(f"{bench:{width}s} {cpu_text} {elapsed:10.1f}  {runs}" + (f" ({', '.join(notes)})" if notes else ""))
+    print(f"{'total':{width}s} {sum(entry[0] for entry in benches.values()):9.1f} "
           f"{sum(entry[1] for entry in benches.values()):10.1f}")
     return 0
 

@@ -320,6 +320,21 @@ def test_supply_command(tmp_path, capsys, monkeypatch):
     out = capsys.readouterr().out
     assert "idd_ua = 100.0000" in out
     assert "eff_pct = 60.000" in out
+    assert figures(out)["idd_drift_ua_us"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_supply_command_drift_of_a_rising_current(tmp_path, capsys, monkeypatch):
+    # 100 uA rising by 10 uA/us, plates rising every 20 ns: the halves differ by 10 uA/us
+    step = 0.1e-9
+    time = [n * step for n in range(round(400e-9 / step) + 1)]
+    plate_a = [1.0 if (t % 20e-9) < 10e-9 else 0.0 for t in time]
+    plate_b = [0.0 if (t % 20e-9) < 10e-9 else 1.0 for t in time]
+    current = [-(100e-6 + 10.0 * t) for t in time]
+    write(tmp_path / "supply.txt", [time, [1.2] * len(time), current, plate_a, plate_b])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["supply", str(tmp_path / "supply.txt"), "--start", "50n", "--load", "50u"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["idd_drift_ua_us"] == pytest.approx(10.0, rel=1e-3)
 
 
 def pump_record(step=0.1e-9, stop=2e-6):
@@ -571,7 +586,10 @@ def test_supply_command_idle_over_a_whole_cycle(tmp_path, capsys, monkeypatch):
     write(tmp_path / "idle.txt", idle_record([0.5e-6, 1.5e-6]))
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
     assert measure.main(["supply", str(tmp_path / "idle.txt"), "--start", "0.1u"]) == 0
-    out = figures(capsys.readouterr().out)
+    text = capsys.readouterr().out
+    # one whole cycle has no halves to give a drift, and says so
+    assert "idd_drift_ua_us = none, one whole cycle" in text
+    out = figures("\n".join(line for line in text.splitlines() if not line.startswith("idd_drift")))
     assert out["idd_ua"] == pytest.approx(27 + 10 * 0.973, rel=0.01)
     assert out["cycle_events"] == 1
 

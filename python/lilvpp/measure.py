@@ -411,12 +411,22 @@ def supply_figures(args):
     # with no load, refresh events come in bursts, and a whole cycle runs from one burst's start to the next
     events = burst_starts(plates, 200e-9, bursts=not load)
     # ngspice gives a source's current into its positive node, so the supply's output is its negative
-    current, cycles, span = cycle_average(time, [-value for value in values["ivdd"]], events, start)
+    supply = [-value for value in values["ivdd"]]
+    current, cycles, span = cycle_average(time, supply, events, start)
     print(f"idd_ua = {current * 1e6:.4f}")
     print(f"cycle_events = {cycles}")
     print(f"cycle_span_us = {span * 1e6:.4f}")
+    # Drift: the change from the average over the first half of the whole cycles to that over the second half,
+    # over the time between the two halves' centres. A single cycle has no halves.
+    inside = [moment for moment in events if moment >= start]
+    if cycles >= 2:
+        middle = inside[len(inside) // 2]
+        first, second = average(time, supply, inside[0], middle), average(time, supply, middle, inside[-1])
+        # A/s is uA/us
+        print(f"idd_drift_ua_us = {(second - first) / ((inside[-1] - inside[0]) / 2):.4f}")
+    else:
+        print("idd_drift_ua_us = none, one whole cycle")
     if load:
-        inside = [moment for moment in events if moment >= start]
         vpp = average(time, values["vpp"], inside[0], inside[-1])
         print(f"eff_pct = {100 * vpp * load / (vdd * current):.3f}")
     return 0

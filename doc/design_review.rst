@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - CI time
      - System bench kept to about 2.2 us simulated, mismatch only on the trip and write-margin rows.
      - .ci/run prints each bench's CPU time and the wall time
-     - Met. ``.ci/run`` on a clean clone of commit 6266b80 took 2229 s of wall time on 8 cores, with 13426 s of ngspice CPU time and 776 s of elapsed time in the samples that print no CPU line; the system bench took 708 s of CPU time at tt. Before, on commit 0bd8f8f, it took 3511 s: the recovery step ran beside the generator's first pass from the start, the generator's idle bench began after 1706 s and took 1252 s, and its planted fault's open loop (532 s) came last. The idle bench now runs at reltol 1e-3 and the recovery runs wait for the generator's idle bench (Design failures, section 4.9). A run with the drawn pump's run and the recovery step at a lower priority (commit db0b469) took 3148 s but failed, as the starved recovery runs passed signoff's 30-minute time-out (Design failures, section 4.8).
+     - Met. ``.ci/run`` on a clean clone of commit 6266b80 took 2229 s of wall time on 8 cores, with 13426 s of ngspice CPU time and 776 s of elapsed time in the samples that print no CPU line; the system bench took 708 s of CPU time at tt. On commit abdc6a3, with the idle bench lengthened to two whole cycles, it took 2296 s, and the system bench 663 s of CPU time at tt. Before, on commit 0bd8f8f, it took 3511 s: the recovery step ran beside the generator's first pass from the start, the generator's idle bench began after 1706 s and took 1252 s, and its planted fault's open loop (532 s) came last. The idle bench now runs at reltol 1e-3 and the recovery runs wait for the generator's idle bench (Design failures, section 4.9). A run with the drawn pump's run and the recovery step at a lower priority (commit db0b469) took 3148 s but failed, as the starved recovery runs passed signoff's 30-minute time-out (Design failures, section 4.8).
    * - R8
      - Efficiency stretch row out of reach with the plan's allocations.
      - Minor

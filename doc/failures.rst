@@ -178,7 +178,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    To shorten CI, the drawn pump's run and the recovery step ran at nice 10 beside the generator's run. The generator's benches then ended about ten minutes earlier and the whole run took 3148 s (commit db0b469), but the five recovery runs got too little of the cores while the generator's run was busy, passed the 30-minute time-out of ``signoff sim`` and failed. The arrangement was taken out, and the runs go side by side at one priority again.
 
 4.9 CI over its 45 minutes with the extracted pump
-   ``.ci/run`` on commit 0bd8f8f took 3511 s. Its log and run folders showed why: the analysis times, which ngspice prints as elapsed time, added up to 24975 s, so on average only seven runs went at once, and the wake bench at tt took 798 s there against 320 s with three other runs beside it (``signoff sim`` on f7e0d08). Five recovery runs started beside the generator's eight and the drawn pump's run, fourteen runs on eight cores, so the generator's first pass ended late, and signoff started its idle bench, the longest run (1265 s at tt with three other runs beside it), only after 1706 s; the planted fault's open loop (529 s) followed it alone. A KLU solver (113 s against 124 s for the start-up bench at tt) and a largest time step of 0.5 ns in place of 0.1 ns (93 s against 124 s; at 1 ns the wake and recovery benches stopped with "timestep too small" at the clock input) did not help enough. The idle bench now takes the system bench's reltol of 1e-3 (551 s; 31.76 against 31.68 uA), and the recovery runs wait until the generator's run has started its idle bench. The open-loop bench keeps 1e-4: at 1e-3 it took 241 s against 577 s but settled 4.6 mV lower, at 1.4296 V. The wake bench keeps 1e-4 as well: at 1e-3 it took half the time, with the same wake times within 1 ns but 2.4 % less pump current at VPP = VDD at slow. Each deck with a ``.control`` block now also prints its ngspice process's CPU time, read from /proc, since ngspice's own figure is elapsed time. ``.ci/run`` on a clean clone of commit 6266b80 then took 2229 s, with the idle bench started after 1043 s, and the same figures as on 0bd8f8f except the idle current.
+   ``.ci/run`` on commit 0bd8f8f took 3511 s. Its log and run folders showed why: the analysis times, which ngspice prints as elapsed time, added up to 24975 s, so on average only seven runs went at once, and the wake bench at tt took 798 s there against 320 s with three other runs beside it (``signoff sim`` on f7e0d08). Five recovery runs started beside the generator's eight and the drawn pump's run, fourteen runs on eight cores, so the generator's first pass ended late, and signoff started its idle bench, the longest run (1265 s at tt with three other runs beside it), only after 1706 s; the planted fault's open loop (529 s) followed it alone. A KLU solver (113 s against 124 s for the start-up bench at tt) and a largest time step of 0.5 ns in place of 0.1 ns (93 s against 124 s; at 1 ns the wake and recovery benches stopped with "timestep too small" at the clock input) did not help enough. The idle bench now takes the system bench's reltol of 1e-3 (551 s; 31.76 against 31.68 uA), and the recovery runs wait until the generator's run has started its idle bench. The open-loop bench keeps 1e-4: at 1e-3 it took 241 s against 577 s but settled 4.6 mV lower, at 1.4296 V. The wake bench keeps 1e-4 as well: at 1e-3 it took half the time, with the same wake times within 1 ns but 2.4 % less pump current at VPP = VDD at slow. Each deck with a ``.control`` block now also prints its ngspice process's CPU time, read from /proc, since ngspice's own figure is elapsed time. ``.ci/run`` on a clean clone of commit 6266b80 then took 2229 s, with the idle bench started after 1043 s, and the same figures as on 0bd8f8f except the idle current. The idle bench was then lengthened to 6.9 us, two whole cycles, so that it prints the drift of its figure (716 s at tt alone), and ``.ci/run`` on commit abdc6a3 took 2296 s.
 
 5 Start-up from 0 V
 --------------------------

@@ -47,11 +47,11 @@ The top level has the following ports.
 
 ## 3 Power-up
 
-With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.33 us after VDD has settled, and within 12.6 mV by the time the wake bench raises EN at 1 us (wake bench in `.ci/run` on a clean clone of commit 6266b80, extracted pump). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
+With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.33 us after VDD has settled, and within 12.6 mV by the time the wake bench raises EN at 1 us (wake bench in `.ci/run` on a clean clone of commit abdc6a3, extracted pump). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
 
 ## 4 Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit 6266b80, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C), unless a row names another run. Every bench that holds the pump simulated its extracted netlist with the other blocks as schematics (the netlist column says "extracted pump"); signoff's own report calls these figures schematic, because the other blocks are not drawn. The generator's run ended in SIGNOFF OPEN, since the model and logic rows are not built yet and stand in `signoff/pending`, and the drawn pump's run in SIGNOFF PASS.
+The figures below come from one run, `.ci/run` on a clean clone of commit abdc6a3, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C), unless a row names another run. Every bench that holds the pump simulated its extracted netlist with the other blocks as schematics (the netlist column says "extracted pump"); signoff's own report calls these figures schematic, because the other blocks are not drawn. The generator's run ended in SIGNOFF OPEN, since the model and logic rows are not built yet and stand in `signoff/pending`, and the drawn pump's run in SIGNOFF PASS.
 
 | row | limit | figure | netlist | status |
 |---|---|---|---|---|
@@ -66,15 +66,15 @@ The figures below come from one run, `.ci/run` on a clean clone of commit 6266b8
 | trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | 1.1645 to 1.1928 V; on 200 samples 1.1656 to 1.1930 V with no failed run (`make trip200` on commit 5551d99) | schematic | met |
 | write_margin | sigma over mean at most 0.2, 50 samples at slow | 0.0367 | schematic | met |
 | write_margin_sign | mean at least 0 V | 0.400 V | schematic | met |
-| idle_current | at most 35 uA at tt | 31.76 uA over one whole refresh cycle of 1.88 us, at reltol 1e-3 (31.68 uA over 1.86 us at 1e-4, `signoff sim` on commit f7e0d08) | extracted pump | met |
-| efficiency (stretch) | at least 50 % at tt | 31.26 % | extracted pump | missed, stretch row (design review, R8) |
+| idle_current | at most 35 uA at tt | 31.85 uA over two whole refresh cycles of 3.68 us, drift 0.10 uA/us from the first half to the second, at reltol 1e-3 (31.68 uA over one cycle of 1.86 us at 1e-4, `signoff sim` on commit f7e0d08) | extracted pump | met |
+| efficiency (stretch) | at least 50 % at tt | 31.26 % over 18 events in 0.95 us; the VDD current drifts 26.6 uA/us from the first half of those events to the second (190.5 uA on average), so the two halves alone would give efficiencies about 2 points apart | extracted pump | missed, stretch row (design review, R8) |
 | model_wake, ctrl_bench, ctrl_reset, flow rows | | none | | pending: the model and vpp_ctrl are not built |
 
 The wake bench also prints the pump's own figures, on the extracted pump. The net current out of the pump at VPP = VDD, its VPP-side drivers included, is 165 uA at tt and 50 uA (slow) to 304 uA (fs). The output-gate peak is 2.47 to 2.66 V and the input-gate peak 2.30 to 2.76 V, inside the 3.3 V rating. Two pump figures are still open, and are read on the pump's schematic by the charge bench (`make charge`), because the extracted netlist names no device whose channel current could be read: the charge returned from VPP through the output switches, 3.41 % (fast) to 21.33 % (slow) against 1 %, and the refill of the flying node, 57.2 mV short of VDD at slow and 36.3 mV at fs against 30 mV (`signoff sim signoff/lilvpp.toml charge` at each corner on commit 20d1d63; design review, R12 and R13).
 
 Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.079 us (fs) to 0.4325 us (slow) and 0.0663 us (fast) to 0.4412 us (slow), on the extracted pump.
 
-The same run took 2229 s of wall time on 8 cores, within the 45 minutes set for it. Its ngspice runs used 13426 s of CPU time, read from /proc by each deck, besides 776 s of elapsed analysis time in the trip and write-margin samples, whose decks print no CPU line. The system bench took 708 s of CPU time at tt (799 s elapsed). The recovery runs start once the generator's run has started its idle bench, and that run ends with its planted fault's open loop (499 s). `.ci/run` prints each bench's CPU and elapsed time at its end.
+The same run took 2296 s of wall time on 8 cores, within the 45 minutes set for it. Its ngspice runs used 12834 s of CPU time, read from /proc by each deck, besides 743 s of elapsed analysis time in the trip and write-margin samples, whose decks print no CPU line. The system bench took 663 s of CPU time at tt. The recovery runs start once the generator's run has started its idle bench, and that run ends with its planted fault's open loop (480 s). `.ci/run` prints each bench's CPU and elapsed time at its end.
 
 ![VPP in the system bench at tt](doc/figures/system_vpp.png)
 

@@ -10,11 +10,22 @@ BENCH   ?= system
 export PYTHONPATH := $(CURDIR)/python
 
 SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
+SETUP      := build/setup.stamp
+PIP        := -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all system figures tables sim test signoff trip-vref0 trip200 crossings charge layout clean
+.PHONY: all setup system figures tables sim test signoff trip-vref0 trip200 crossings charge stress layout picture clean
 
 # Whole circuit at one corner, then its plots
 all: figures
+
+# Python packages of the measurements and tests, and gdstk in the kit's
+# Python, which runs the layout script
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) $(PIP) -r requirements.txt
+	$(PYTHON_EXE) $(PIP) gdstk
+	mkdir -p $(dir $@) && touch $@
 
 # The benches that instantiate the pump take its extracted layout
 system: layout
@@ -24,19 +35,21 @@ figures: system
 	$(PYTHON) -m lilvpp.plots $(SYSTEM_RUN) doc/figures
 
 # gm/ID and inverter delay tables
-tables:
+tables: $(SETUP)
 	$(PYTHON) -m lilvpp.tables --out doc/tables
 
-# Drawn pump and its picture
-layout:
+# Drawn pump; its picture in doc/figures has a target of its own
+layout: $(SETUP)
 	$(PYTHON_EXE) layout/pump.py build/gds/pump.gds
+
+picture: layout
 	$(PYTHON_EXE) layout/pump.py --picture build/gds/pump.gds doc/figures/pump_layout.png
 
 # One bench at one corner while designing
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 	signoff lock
 
@@ -67,6 +80,10 @@ trip200: layout
 # CI: the extracted pump names no device whose channel current could be read
 charge: layout
 	signoff sim $(CONFIG) charge --corner tt,slow,fast,sf,fs -j 5 --out build/signoff/charge
+
+# Device stress on the pump's schematic at every corner
+stress: layout
+	signoff sim $(CONFIG) stress --corner tt,slow,fast,sf,fs -j 5 --out build/signoff/stress
 
 clean:
 	rm -rf build

@@ -228,7 +228,7 @@ def row_deck():
 
 
 def system_deck():
-    start_ns = 1400.0
+    start_ns = 700.0
     at = Times(start_ns)
     lines = head("system.sp", "system: whole circuit, wake, load steps, ternary write and two searches",
                  "lilvpp with its TCAM row at every step")
@@ -246,8 +246,9 @@ def system_deck():
         "VREF vref_in 0 {vref}",
         "RREF vref_in vref 1k",
         "",
-        "* 50 uA from enable, a step to no load at 1.2 us and back at 1.3 us",
-        "ILOAD vpp vss pwl(0 0 20n 0 20.1n 50u 1200n 50u 1200.1n 0 1300n 0 1300.1n 50u)",
+        "* 50 uA from enable, a step to no load at 0.75 us and back at 0.85 us. The",
+        "* write and searches come first, at 0.7 us, once VPP is in the band at slow.",
+        "ILOAD vpp vss pwl(0 0 20n 0 20.1n 50u 750n 50u 750.1n 0 850n 0 850.1n 50u)",
     ]
     lines += stimulus(at)
     lines += title("Generator and row")
@@ -260,7 +261,7 @@ def system_deck():
         "* The row's 760 devices make each time step of the pump costly. A reltol of",
         "* 1e-3 halves the run time and moves VPP by well under a millivolt.",
         ".option reltol=1e-3",
-        f".tran 0.1n {at(13.5)}",
+        ".tran 0.1n 950n",
         "",
         "* quit ends the run here. Without it ngspice -b runs the analysis a second",
         "* time, and every param measure fails on that pass.",

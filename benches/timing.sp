@@ -12,11 +12,13 @@ timing: event order and gaps at the switch gates of branch A
 * ==============================================================================
 * Supplies and inputs
 * ==============================================================================
-* Every event fires and VPP starts at 1.20 V, the regulated level.
+* Every event fires and VPP starts at 1.20 V, the regulated level. EN rises
+* at 2 ns, because the operating point of the extracted pump did not
+* converge at tt with EN already high.
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
-VEN  en_in   0 {vdd}
+VEN  en_in   0 pwl(0 0 2n 0 2.05n {vdd})
 REN  en_in   en 1k
 RUP  vdd     up 10k
 RENH vpp     enh 10k
@@ -31,26 +33,34 @@ ILOAD vpp 0 50u
 * Analysis
 * ==============================================================================
 * The event of A after the CLK rise at 82 ns, from the fall of its refill kick
-* to the next refill kick. Levels are 10 % and 90 % of each swing, and half of
-* VPP for the reset controls.
+* to the next refill kick. Gate levels are 10 % and 90 % of each swing, and
+* half of VPP for the reset controls. Every edge is looked for only within the
+* half period that holds it, so that an edge missing from this event fails the
+* run instead of being taken from the next one. Note that ngspice still prints
+* a number for a min() over a failed measure, and only signoff's check of
+* failed measures that others rest on stops such a figure.
+* The plate's start and end are taken at 0.3 V. While the plate is low, the
+* refill current through its driver's pull-down lifts it by up to 0.21 V
+* (fast; 0.13 V at slow), and a threshold at 0.1 V took that lift for the
+* plate edge.
 .save v(xpump.kia) v(xpump.ria) v(xpump.dpa) v(xpump.roa) v(xpump.koa)
 .ic v(vpp)=1.20
 .tran 0.1n 110n
 
-.meas tran kick_in_fall when v(xpump.kia)=0.2  fall=1 td=75n
-.meas tran reset_in_on  when v(xpump.ria)=0.6  rise=1 td=75n
-.meas tran plate_rise   when v(xpump.dpa)=0.1  rise=1 td=80n
-.meas tran plate_top    when v(xpump.dpa)=0.8  rise=1 td=75n
-.meas tran reset_out_off when v(xpump.roa)=0.6 fall=1 td=75n
-.meas tran kick_rise    when v(xpump.koa)=0.12 rise=1 td=75n
-.meas tran kick_top     when v(xpump.koa)=1.08 rise=1 td=75n
-.meas tran kick_drop    when v(xpump.koa)=1.08 fall=1 td=85n
-.meas tran kick_fall    when v(xpump.koa)=0.12 fall=1 td=85n
-.meas tran reset_out_on when v(xpump.roa)=0.6  rise=1 td=85n
-.meas tran plate_drop   when v(xpump.dpa)=0.8  fall=1 td=85n
-.meas tran plate_fall   when v(xpump.dpa)=0.1  fall=1 td=85n
-.meas tran reset_in_off when v(xpump.ria)=0.6  fall=1 td=85n
-.meas tran kick_in_rise when v(xpump.kia)=0.2  rise=1 td=90n
+.meas tran kick_in_fall  when v(xpump.kia)=0.2  fall=1 from=82n to=92n
+.meas tran reset_in_on   when v(xpump.ria)=0.6  rise=1 from=82n to=92n
+.meas tran plate_rise    when v(xpump.dpa)=0.3  rise=1 from=82n to=92n
+.meas tran plate_top     when v(xpump.dpa)=0.8  rise=1 from=82n to=92n
+.meas tran reset_out_off when v(xpump.roa)=0.6  fall=1 from=82n to=92n
+.meas tran kick_rise     when v(xpump.koa)=0.12 rise=1 from=82n to=92n
+.meas tran kick_top      when v(xpump.koa)=1.08 rise=1 from=82n to=92n
+.meas tran kick_drop     when v(xpump.koa)=1.08 fall=1 from=92n to=102n
+.meas tran kick_fall     when v(xpump.koa)=0.12 fall=1 from=92n to=102n
+.meas tran reset_out_on  when v(xpump.roa)=0.6  rise=1 from=92n to=102n
+.meas tran plate_drop    when v(xpump.dpa)=0.8  fall=1 from=92n to=102n
+.meas tran plate_fall    when v(xpump.dpa)=0.3  fall=1 from=92n to=102n
+.meas tran reset_in_off  when v(xpump.ria)=0.6  fall=1 from=92n to=102n
+.meas tran kick_in_rise  when v(xpump.kia)=0.2  rise=1 from=92n to=102n
 
 .meas tran gap_reset_in_ns  param='(reset_in_on - kick_in_fall)*1e9'
 .meas tran gap_plate_ns     param='(plate_rise - reset_in_on)*1e9'
@@ -62,6 +72,9 @@ ILOAD vpp 0 50u
 .meas tran gap_refill_ns    param='(reset_in_off - plate_fall)*1e9'
 .meas tran gap_kick_in_ns   param='(kick_in_rise - reset_in_off)*1e9'
 .meas tran gap_min_ns       param='min(min(min(gap_reset_in_ns, gap_plate_ns), min(gap_release_ns, gap_kick_ns)), min(min(gap_reset_out_ns, gap_drop_ns), min(gap_refill_ns, gap_kick_in_ns)))'
+
+* Output switch sequence alone, from the plate top to the plate drop
+.meas tran gap_output_min_ns param='min(min(gap_release_ns, gap_kick_ns), min(gap_reset_out_ns, gap_drop_ns))'
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass.

@@ -65,6 +65,11 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 .save v(vpp) i(VIPP) v(fa) v(fb) v(xpump.dpa) v(xpump.dpb) v(goa) v(gob) v(gia) v(gib)
 .tran 0.1n 4.4u
 
+* The figure is a band entry time, so the run uses the system bench's reltol
+* of 1e-3, which takes half the time of 1e-4 and moves the wake time by less
+* than one nanosecond.
+.option reltol=1e-3
+
 * The run stops 0.6 us after VPP first passes 1.19 V, which leaves the band
 * entry, a run of skipped events and the refills after them in the record. A
 * run that never gets there ends at 4.4 us and prints no wake time.

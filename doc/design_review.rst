@@ -144,3 +144,55 @@ The first cut was measured at every corner on its own benches and on altered cop
      - Two sg13_lv PMOS of 30 um in series, each with its n-well on its own rail. The wake bench ramps VDD with EN low and the load on, and enables at 1 us.
      - wake bench, standby deficit and wait
      - VPP is 6.5 mV (fast) to 12.6 mV (slow) under VDD when EN rises, and reaches 30 mV of VDD 0.09 to 0.33 us after VDD settles (``signoff sim`` on commit dfe0ffd).
+
+3 Review of the drawn pump
+--------------------------
+
+The landed design with the drawn pump was run at every corner and on altered copies of its benches, and its netlists were read by a reviewer with no part in the design, who measured every device's terminal voltages over a wake into regulation on the pump's schematic at fast and slow. The findings R19 to R24 and what was done about them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - R19
+     - In the 2VDD input-kick driver, the sg13_lv output PMOS XMU saw 1.74 V drain to source at fast (1.58 V at slow) for about 100 ps on every refill kick while it carried about 0.7 mA, because the boost plate lifted ST before K had left 0 V.
+     - Device rating on every event
+     - @R19FIX@
+     - stress bench at every corner (rows lv_vgs, lv_vgd, lv_vds, hv_vgs, hv_vgd, hv_vds, hv_length)
+     - @R19RES@
+   * - R20
+     - The drain of the output-gate reset PMOS XMRO at the flying node was forward-biased into its n-well on the gate by 1.02 V at fast on every plate rise, about 41 fC a rise: substrate injection beside the n+ switches. The gate also lagged the flying node on the plate fall, so the output switch returned charge from VPP.
+     - Latch-up trigger on every event
+     - @R20FIX@
+     - stress bench at every corner (row junction); charge bench (make charge)
+     - @R20RES@
+   * - R21
+     - XPG and XMU drains 0.70 and 0.50 V forward into the ST well when the boost plate fell; an undershoot of the level shifter's YN to -0.33 V put 1.56 V on its keepers at slow; the clamp's middle node floated 0.46 V above VPP in regulation, and XMCP's source junction reached 0.65 V during the VDD ramp.
+     - Device rating and junctions
+     - @R21FIX@
+     - stress bench at every corner (rows junction, lv_vds)
+     - @R21RES@
+   * - R22
+     - The recovery and timing benches were kept out of the sign-off run under a 'tool:' reason, but signoff runs and judges a project's own rows at every corner. Recovery was held by a stand-in script in ``.ci/run``, and timing by nothing.
+     - Checks missing from the sign-off
+     - Own rows recover_clock, recover_load, timing_gap and timing_window in the generator's configuration, judged at every corner. The stand-in script and its test were removed. The timing bench's plate-rise measure no longer takes the refill bump on the plate node. @R22FIX@
+     - signoff run of the generator's configuration
+     - @R22RES@
+   * - R23
+     - ``make`` on a fresh clone stopped in the layout script, as the kit's Python had no gdstk, and every simulation target rewrote the committed layout picture.
+     - Set-up
+     - ``make setup``, which every target that needs Python depends on, installs the packages of ``requirements.txt`` and gdstk in the kit's Python. The layout picture has a target of its own, ``make picture``.
+     - ``make`` and ``make test`` on a fresh clone with an empty HOME
+     - @R23RES@
+   * - R24
+     - CI used 12834 s of ngspice CPU time on 8 cores before the model, logic and flow benches, and a machine may have 2 cores within the 120-minute limit.
+     - CI time
+     - @R24FIX@
+     - ``.ci/run`` prints each bench's CPU time and the charged total against a budget of 9000 s
+     - @R24RES@

@@ -129,6 +129,24 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 3.22 Refill limited by the plate pull-down
    The refill current, up to 1.3 mA at slow, flows through the plate driver's pull-down, so the plate node rises by about 0.25 V, and late in the refill the path is about 80 ohm of the input switch in series with about 170 ohm of that pull-down. An input switch of 60 um with a 0.86 pF boost capacitor refilled later events within 32.0 mV at slow (53.3 mV before) and 38.6 mV at fs (wake bench, schematic, on commit a799f10 with only those two devices changed, a trial that was not merged), still short of 30 mV. Widening the switch further to 72 or 84 um gained about 1.5 mV per 12 um. With the 5 pF flying capacitors of section 3.20 and the 30 um switch later events at slow were 89.4 mV short, so the 60 um switch and its 0.86 pF boost capacitor were taken into the drawn pump: 57.2 mV short at slow, 36.3 mV at fs and 29.9 mV at tt (charge bench, schematic, commit 20d1d63). The drawn pump's open loop rose to 1.4342 V at slow.
 
+3.23 Output PMOS of the 2VDD kick over its rating
+   The sg13_lv output PMOS XMU of the input-gate kick driver had its gate on VDD and began to pass ST only once ST was 0.4 V above VDD, while XMD still held K low. K therefore sat near 0 V as the boost plate lifted ST, and XMU saw 1.74 V at fast. An sg13_hv PMOS with its gate on VDD does not turn on at slow (threshold about 0.9 V), so XMU became an sg13_hv PMOS gated from MG, and with XMD it forms an inverter supplied from ST that switches one gate ahead of the boost plate at both edges.
+
+3.24 K and PG left above ST as the boost plate fell
+   ST fell with the boost plate in about 0.1 ns at fast, and K and PG could follow only through XMU and a 2 um XPG, so their drains were forward-biased into the ST well by 0.50 and 0.70 V. XMD now pulls K down with XMU nearly off one gate before the plate falls, the plate's pull-down XN4 is 1 um so that the plate falls more slowly, and XPG is 8 um.
+
+3.25 Level-shifter node under VSS
+   When A fell, YN floated at 0 V and was pulled to -0.33 V at slow through XN1's gate-drain capacitance and the channel forming in XP1 as Y fell, which put 1.56 V on XP1 and XP2. An sg13_lv NMOS (XNU) gated by AN now lifts YN as soon as A falls. With its drain on VDD it forward-biased XP1's drain by 0.34 V while VPP lagged VDD at power-up, so its drain is on VPP.
+
+3.26 KL coupled past its rails
+   With XKP and XKN at their rated lengths and a faster K edge, KL was coupled 0.33 V below VSS at fast and 0.30 V above VDD at slow. A 15 fF cap_cmim on KL holds it, and KL now rises about 1 ns later at slow.
+
+3.27 Input kick close behind the input-gate release
+   The input-gate reset release (first delay element) and the 2VDD kick (second element) pass through drivers of about equal delay, so the kick rose 0.343 ns after the release at fast and 0.493 ns at fs. The release is now taken from a tap at about half the first element, which gives 0.633 ns at fast. A separate half element on SA and SB slowed their edges and cost window at slow (3.998 ns), so the tap hangs on the first element's driven node, with the first element's rppd at 61 um and the second's at 51 um.
+
+3.28 Input-gate reset after the plate rise
+   pump_drv holds the input-gate reset released until the 2VDD kick is down and then one delay element longer, so the reset comes on 1.09 ns (fast) to 4.30 ns (slow) after the kick falls, after the plate has risen at every corner. At slow the path is 1.5 ns for KL, 1.4 ns in the delay element, 0.7 ns in the NAND and 1.16 ns in the VPP level shifter and inverter, while the plate rises 1.20 ns after the kick falls. The input switch is already off by then, as its gate has come down with the kick. Three changes of clk4ph were tried and none was kept (timing bench, extracted pump, fast and slow): ending the refill kick straight from the gated clock gave +0.007 and -2.053 ns with a window of 4.013 ns at slow; the plate one element later gave 0.460 and -1.263 ns but a window of 2.479 ns at slow; both together gave 0.747 and -0.259 ns with a window of 2.460 ns. A fix needs the reset path in pump_drv to come on within about 0.6 ns of the kick's fall at slow.
+
 6 Layout
 --------
 
@@ -179,6 +197,12 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 
 4.9 CI over its 45 minutes with the extracted pump
    ``.ci/run`` on commit 0bd8f8f took 3511 s. Its log and run folders showed why: the analysis times, which ngspice prints as elapsed time, added up to 24975 s, so on average only seven runs went at once, and the wake bench at tt took 798 s there against 320 s with three other runs beside it (``signoff sim`` on f7e0d08). Five recovery runs started beside the generator's eight and the drawn pump's run, fourteen runs on eight cores, so the generator's first pass ended late, and signoff started its idle bench, the longest run (1265 s at tt with three other runs beside it), only after 1706 s; the planted fault's open loop (529 s) followed it alone. A KLU solver (113 s against 124 s for the start-up bench at tt) and a largest time step of 0.5 ns in place of 0.1 ns (93 s against 124 s; at 1 ns the wake and recovery benches stopped with "timestep too small" at the clock input) did not help enough. The idle bench now takes the system bench's reltol of 1e-3 (551 s; 31.76 against 31.68 uA), and the recovery runs wait until the generator's run has started its idle bench. The open-loop bench keeps 1e-4: at 1e-3 it took 241 s against 577 s but settled 4.6 mV lower, at 1.4296 V. The wake bench keeps 1e-4 as well: at 1e-3 it took half the time, with the same wake times within 1 ns but 2.4 % less pump current at VPP = VDD at slow. Each deck with a ``.control`` block now also prints its ngspice process's CPU time, read from /proc, since ngspice's own figure is elapsed time. ``.ci/run`` on a clean clone of commit 6266b80 then took 2229 s, with the idle bench started after 1043 s, and the same figures as on 0bd8f8f except the idle current. The idle bench was then lengthened to 6.9 us, two whole cycles, so that it prints the drift of its figure (716 s at tt alone), and ``.ci/run`` on commit abdc6a3 took 2296 s.
+
+4.10 Plate-rise measure on the refill lift
+   The refill current lifts the plate node by up to 0.21 V through its driver's pull-down, and the timing bench's 0.1 V threshold took that lift for the plate edge, printing -8.24 ns at slow. The plate edges are now taken at 0.3 V, and each edge only within its own half period, so that a missing edge fails the run. With EN high from the start, the bench's operating point did not converge at tt on the extracted pump, so EN rises at 2 ns.
+
+4.11 Recovery bench past its time-out under load
+   With ten ngspice runs on eight cores, the recovery bench at tt did not finish within the 30 minutes that ``signoff sim`` allows (commit 4f40bb4). After the clock pause the pump regulated for 2.4 us before the load pulse, and the largest time step of 0.1 ns forces ten points a nanosecond even where nothing switches. The pulse now comes at 3.6 us, 0.57 us after band entry at slow, and the run ends at most at 7 us. The clock pause and everything before the pulse are unchanged, so the clock figure is too.
 
 5 Start-up from 0 V
 --------------------------

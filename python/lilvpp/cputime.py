@@ -7,7 +7,9 @@
 # the deck reads from /proc. Benches without a .control block (row, trip,
 # wmargin) print only the first, at batch mode's end. Both are summed for each
 # bench, and a run that printed neither is counted as such. The reruns of a
-# planted fault are listed apart.
+# planted fault are listed apart. The charged time of a run is its CPU time,
+# or its elapsed time where it printed no CPU line, and the charged total is
+# held against the CI budget.
 
 import re
 import sys
@@ -19,8 +21,8 @@ CPU = re.compile(r"ngspice CPU time \(seconds\) = ([\d.eE+-]+)")
 
 
 def read(root):
-    """{bench: [cpu seconds, elapsed seconds, runs, runs with a CPU line, runs with no time]}"""
-    benches = defaultdict(lambda: [0.0, 0.0, 0, 0, 0])
+    """{bench: [cpu seconds, elapsed seconds, runs, runs with a CPU line, runs with no time, charged seconds]}"""
+    benches = defaultdict(lambda: [0.0, 0.0, 0, 0, 0, 0.0])
     root = Path(root)
     logs = [(log, f"{log.parts[-5]}/{log.parts[-3]}") for log in root.glob("*/spec/*/*/run.log")]
     # A planted fault's reruns: CONFIG/faults/FAULT/run/spec/BENCH/POINT/run.log
@@ -36,7 +38,11 @@ def read(root):
         entry[2] += 1
         entry[3] += bool(cpu)
         entry[4] += not cpu and not elapsed
+        entry[5] += sum(cpu) if cpu else sum(elapsed)
     return benches
+
+
+BUDGET = 9000.0
 
 
 def main(argv=None):
@@ -47,7 +53,7 @@ def main(argv=None):
         return 1
     width = max(len(bench) for bench in benches)
     print(f"{'bench':{width}s} {'CPU s':>9s} {'elapsed s':>10s}  runs")
-    for bench, (cpu, elapsed, runs, with_cpu, untimed) in sorted(benches.items()):
+    for bench, (cpu, elapsed, runs, with_cpu, untimed, _) in sorted(benches.items()):
         notes = []
         if with_cpu < runs - untimed:
             notes.append(f"{runs - untimed - with_cpu} without a CPU line")
@@ -57,6 +63,10 @@ def main(argv=None):
         print(f"{bench:{width}s} {cpu_text} {elapsed:10.1f}  {runs}" + (f" ({', '.join(notes)})" if notes else ""))
     print(f"{'total':{width}s} {sum(entry[0] for entry in benches.values()):9.1f} "
           f"{sum(entry[1] for entry in benches.values()):10.1f}")
+    charged = sum(entry[5] for entry in benches.values())
+    verdict = "within" if charged <= BUDGET else "over"
+    print(f"charged time {charged:.0f} s (CPU, or elapsed where a run printed no CPU line), "
+          f"{verdict} the CI budget of {BUDGET:.0f} s")
     return 0
 
 

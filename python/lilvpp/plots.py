@@ -40,9 +40,14 @@ def main(argv=None):
     figure.savefig(out / "system_vpp.png")
     plt.close(figure)
 
-    # Wordline and matchline over the memory cycle
-    start = max(time) - 14e-9
-    window = [n for n, moment in enumerate(time) if moment >= start]
+    # Wordline and matchline over the memory cycle, from 1.5 ns before the
+    # wordline first rises
+    rise = next((moment for moment, level in zip(time, values["wl"]) if level > 0.6), None)
+    if rise is None:
+        print(f"plots: the wordline never rises in {run}", file=sys.stderr)
+        return 1
+    start = rise - 1.5e-9
+    window = [n for n, moment in enumerate(time) if start <= moment <= start + 14e-9]
     nano = [(time[n] - start) * 1e9 for n in window]
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     for name, label in (("wl", "WL"), ("ml", "matchline"), ("match", "MATCH")):

@@ -12,13 +12,17 @@ timing: event order and gaps at the switch gates of branch A
 * ==============================================================================
 * Supplies and inputs
 * ==============================================================================
-* Every event fires and VPP starts at 1.20 V, the regulated level. EN rises
-* at 2 ns, because the operating point of the extracted pump did not
-* converge at tt with EN already high.
-VDD  vdd     0 {vdd}
+* Every event fires, and VPP is held at 1.20 V, the regulated level, through
+* 100 ohm, which takes the pump's net current with a drop of about 15 mV. The
+* run starts from 0 V, as an operating point with VPP set above VDD did not
+* converge at sf and slow: VDD and the VPP source rise over 2 ns and EN rises
+* at 10 ns, so clk4ph starts from its reset state.
+VDD  vdd     0 pwl(0 0 2n {vdd})
+VSET vset    0 pwl(0 0 2n 1.2)
+RSET vset    vpp 100
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
-VEN  en_in   0 pwl(0 0 2n 0 2.05n {vdd})
+VEN  en_in   0 pwl(0 0 10n 0 10.05n {vdd})
 REN  en_in   en 1k
 RUP  vdd     up 10k
 RENH vpp     enh 10k
@@ -36,7 +40,9 @@ ILOAD vpp 0 50u
 * to the next refill kick. Gate levels are 10 % and 90 % of each swing, and
 * half of VPP for the reset controls. Every edge is looked for only within the
 * half period that holds it, so that an edge missing from this event fails the
-* run instead of being taken from the next one. Note that ngspice still prints
+* run instead of being taken from the next one. The input-gate reset comes on
+* as late as 11 ns after the CLK rise at slow, and is looked for until 97 ns,
+* before the plate falls. Note that ngspice still prints
 * a number for a min() over a failed measure, and only signoff's check of
 * failed measures that others rest on stops such a figure.
 * The plate's start and end are taken at 0.3 V. While the plate is low, the
@@ -44,11 +50,10 @@ ILOAD vpp 0 50u
 * (fast; 0.13 V at slow), and a threshold at 0.1 V took that lift for the
 * plate edge.
 .save v(xpump.kia) v(xpump.ria) v(xpump.dpa) v(xpump.roa) v(xpump.koa)
-.ic v(vpp)=1.20
 .tran 0.1n 110n
 
 .meas tran kick_in_fall  when v(xpump.kia)=0.2  fall=1 from=82n to=92n
-.meas tran reset_in_on   when v(xpump.ria)=0.6  rise=1 from=82n to=92n
+.meas tran reset_in_on   when v(xpump.ria)=0.6  rise=1 from=82n to=97n
 .meas tran plate_rise    when v(xpump.dpa)=0.3  rise=1 from=82n to=92n
 .meas tran plate_top     when v(xpump.dpa)=0.8  rise=1 from=82n to=92n
 .meas tran reset_out_off when v(xpump.roa)=0.6  fall=1 from=82n to=92n

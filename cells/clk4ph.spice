@@ -17,12 +17,16 @@ XI0  C0  C0N VDD VSS clk4ph_invx4
 * the other side's window, delayed by two elements, to fall, so the windows
 * are apart by two elements plus a NOR. With EN low both windows are low, so
 * no event starts before the first clock edge after EN.
+* DAH and DBH are taps about half an element after each window edge. They
+* release the other branch's input-gate reset early, because its 2VDD kick,
+* started from D2, reaches the gate as fast as the reset path and came only
+* 0.35 ns after the release at fast with D1.
 XNA  SA  C0N DB2 VDD VSS clk4ph_nor2
 XNB  SB  C0  DA2 ENN VDD VSS clk4ph_nor3
 XEN  ENN EN  VDD VSS clk4ph_inv
-XDA1 DA1 SA  VDD VSS clk4ph_delay
+XDA1 DA1 DAH SA  VDD VSS clk4ph_delay_tap
 XDA2 DA2 DA1 VDD VSS clk4ph_delay
-XDB1 DB1 SB  VDD VSS clk4ph_delay
+XDB1 DB1 DBH SB  VDD VSS clk4ph_delay_tap
 XDB2 DB2 DB1 VDD VSS clk4ph_delay
 
 * ------------------------------------------------------------------------------
@@ -30,7 +34,10 @@ XDB2 DB2 DB1 VDD VSS clk4ph_delay
 * ------------------------------------------------------------------------------
 * Inside a window S with delayed copies D1 and D2: the plate is S or D2, the
 * output-gate reset is released over D1 and the kick is S and D2, so every
-* edge is one element from its neighbour.
+* edge is one element from its neighbour. The second element is the shorter,
+* because the kick and the plate fall that it times keep more margin at fast
+* than the resets that D1 times, and each element counts twice against the
+* transfer window at slow.
 XWA  PWA SA  DA2 VDD VSS clk4ph_or2
 XKA  KWA SA  DA2 VDD VSS clk4ph_and2
 XWB  PWB SB  DB2 VDD VSS clk4ph_or2
@@ -58,7 +65,7 @@ XEBR GBRE GBR EN VDD VSS clk4ph_and2
 XPA  PA  GAE  PWA VDD VSS clk4ph_and2
 XRA  RA  GAE  DA1 VDD VSS clk4ph_and2
 XOA  OA  GAE  KWA VDD VSS clk4ph_and2
-XJA  JA  GARE DB1 VDD VSS clk4ph_and2
+XJA  JA  GARE DBH VDD VSS clk4ph_and2
 XIA  IA  GARE KWB VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
@@ -67,7 +74,7 @@ XIA  IA  GARE KWB VDD VSS clk4ph_and2
 XPB  PB  GBE  PWB VDD VSS clk4ph_and2
 XRB  RB  GBE  DB1 VDD VSS clk4ph_and2
 XOB  OB  GBE  KWB VDD VSS clk4ph_and2
-XJB  JB  GBRE DA1 VDD VSS clk4ph_and2
+XJB  JB  GBRE DAH VDD VSS clk4ph_and2
 XIB  IB  GBRE KWA VDD VSS clk4ph_and2
 
 * ------------------------------------------------------------------------------
@@ -146,11 +153,27 @@ XI Y YN VDD VSS clk4ph_inv
 .subckt clk4ph_delay Y A VDD VSS
 XP  S A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u $ 4x the gate inverter, so its own resistance stays small against R
 XN  S A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
-XR  S R VSS rppd w=0.5u l=58u $ 30 kohm
+XR  S R VSS rppd w=0.5u l=50u $ 26 kohm, plate drop 0.5 ns after the output-gate reset at fast, window 4.03 ns at slow
 XC  R VSS cap_cmim w=3u l=3u $ 14 fF
-XPO Y R VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the next element and three gates
+XPO Y R VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the NOR and two gates
 XNO Y R VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends clk4ph_delay
+
+* The first element, with a second RC and output inverter on its driven node
+* as a tap at about half the delay, so the windows SA and SB carry no more
+* load than before.
+.subckt clk4ph_delay_tap Y H A VDD VSS
+XP  S A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u $ 4x the gate inverter, so its own resistance stays small against R
+XN  S A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
+XR  S R VSS rppd w=0.5u l=61u $ 32 kohm, output-gate reset 0.55 ns after the kick falls at fast
+XC  R VSS cap_cmim w=3u l=3u $ 14 fF
+XPO Y R VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the next element and one gate
+XNO Y R VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRH S T VSS rppd w=0.5u l=26u $ 13.5 kohm, input-gate release 0.8 ns after the plate falls at fast
+XCH T VSS cap_cmim w=3u l=3u $ 14 fF, as the main RC
+XPH H T VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as the main output, into one gate
+XNH H T VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends clk4ph_delay_tap
 
 * Master-slave transmission-gate flip-flop, rising edge
 .subckt clk4ph_dff Q D CK VDD VSS

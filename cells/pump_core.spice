@@ -12,12 +12,15 @@ XB DPB KOB ROB KIB RIB VDD VPP VSS FB GOB GIB pump_core_branch
 * ------------------------------------------------------------------------------
 * Standby clamp
 * ------------------------------------------------------------------------------
-* Two PMOS in series, each with its n-well on its own rail, so neither well
-* is forward-biased whichever of VDD and VPP is higher. The gate swings
+* Two PMOS in series with one n-well on the middle node CM. Every p+ of the
+* pair then lies on CM or on a rail that CM follows: CM trails VDD by the
+* drop of XMCD while the clamp charges VPP at power-up, and once the clamp is
+* off it is charged above VPP by the gate edge and held there. With XMCD's
+* well on VDD, CM sat 0.49 V above it in regulation at slow. The gate swings
 * between VSS and VPP, and VPP is at most 1.26 V in regulation, so lv devices
 * stay inside 1.5 V.
-XMCD CM  ENH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u $ 13 mV for the pair at 50 uA at slow, DC
-XMCP VPP ENH CM  VPP sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u
+XMCD CM  ENH VDD CM  sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u $ 13 mV for the pair at 50 uA at slow, DC
+XMCP VPP ENH CM  CM  sg13_lv_pmos w=30u l=0.13u ng=6 as=5.1p ad=4.5p ps=37u pd=32u
 .ends pump_core
 
 .subckt pump_core_branch DP KO RO KI RI VDD VPP VSS F GO GI
@@ -35,8 +38,8 @@ XCF F DP cap_cmim w=57.7u l=57.7u $ 5.0 pF, open loop 26 mV higher than 4 pF on 
 XMI  VDD GI F   VSS sg13_hv_nmos w=60u l=0.6u ng=12 as=6.0p ad=5.2p ps=74u pd=64u $ 80 ohm late in refill at ss, in series with 170 ohm of plate pull-down
 XCBI GI  KI     cap_cmim w=24u l=24u $ 0.86 pF, kick ratio about 0.8
 XMRI VDD RCI GI GI  sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XPRI RCI RI  GI GI  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XNRI RCI RI  VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XPRI RCI RI  GI GI  sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ RCI follows GI down as the kick falls, fast
+XNRI RCI RI  VSS VSS sg13_hv_nmos w=2.7u l=0.6u ng=1 as=0.92p ad=0.92p ps=6.1u pd=6.1u $ W/L of the former 2 um at 0.45 um
 
 * ------------------------------------------------------------------------------
 * Output switch
@@ -49,10 +52,10 @@ XMO  F   GO VPP VSS sg13_hv_nmos w=40u l=0.6u ng=8 as=4.0p ad=3.5p ps=49u pd=43u
 XCBO GO  KO     cap_cmim w=21u l=21u $ 0.66 pF, kick ratio about 0.83
 XMRO F   RC GO  GO  sg13_hv_pmos w=6u l=0.6u ng=2 as=1.0p ad=1.0p ps=8.7u pd=8.7u $ GO follows the plate edge within 1 ns
 XPRC RC  RO GO  GO  sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u $ weak, loses to XNRC with RO at VPP
-XNRC RC  RO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XNRC RC  RO VSS VSS sg13_hv_nmos w=2.7u l=0.6u ng=1 as=0.92p ad=0.92p ps=6.1u pd=6.1u $ W/L of the former 2 um at 0.45 um
 * The PMOS alone is too weak to follow F down when the plate falls, and the
 * switch then returned VPP's charge. This NMOS pulls GO down to F. Its gate
 * sits on VPP: while the plate is up, F is at or above VPP and the NMOS is
 * off by itself, so it needs no switched gate, whose charge came from VPP.
-XMND GO  VPP F  VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=10p ad=9p ps=75u pd=63u $ 20 um left GO 1.2 V above F for 2 ns after the plate fell, tt
+XMND GO  VPP F  VSS sg13_hv_nmos w=80u l=0.6u ng=16 as=13p ad=12p ps=100u pd=84u $ W/L of the former 60 um at 0.45 um, 20 um was too weak at tt
 .ends pump_core_branch

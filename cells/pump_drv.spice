@@ -68,6 +68,10 @@ XN1 YN A  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XN2 Y  AN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP1 YN Y  VPP VPP sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP2 Y  YN VPP VPP sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* XNU lifts YN as soon as A falls. Without it YN floated below VSS while Y
+* fell, coupled down through XN1 and XP1, and XP1 and XP2 saw more than 1.5 V.
+* Its drain is on VPP, so YN never passes VPP while VPP lags VDD at power-up.
+XNU VPP AN YN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ YN above VSS before Y falls, slow
 .ends pump_drv_shift
 
 * Two stages on VPP into a boost capacitor of about 0.5 pF
@@ -85,41 +89,43 @@ XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=
 
 * Bootstrapped kick of twice VDD, supplied from VDD. The storage node ST is
 * precharged to VDD through an lv PMOS whose gate is lifted with the kick
-* phase and then follows ST, and the output PMOS, gated by VDD, passes ST to
-* K once the boost plate has lifted it. No lv device sees more than VDD
-* between its terminals because ST stays within VDD of both VDD and K.
+* phase and then follows ST. The output stage is an sg13_hv inverter supplied
+* from ST, so its PMOS may hold the whole of ST against a low K. It switches
+* one gate ahead of the boost plate at both edges. K is released before ST
+* rises, and is pulled down with the PMOS nearly off before ST falls, so the
+* PMOS drain stays within 0.3 V of its well.
 .subckt pump_drv_hvc K JK A J VDD VSS
 
 * boost plate, four stages so the precharge is off before it rises
 XP1 A1 A  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN1 A1 A  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP2 A2 A1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XN2 A2 A1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP2 A2 A1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u $ into XP3, XN3 and the two MG inverters
+XN2 A2 A1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
 XP3 A3 A2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.41p ad=0.41p ps=4.0u pd=4.0u
 XN3 A3 A2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
 XP4 BS A3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.0p ps=11u pd=9u $ 0.4 ns edge into ST and K at slow
-XN4 BS A3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4p ad=1.4p ps=9u pd=9u
-XCS ST BS cap_cmim w=36.5u l=36.5u $ 2.0 pF, 13 times the 0.15 pF that K and ST carry
-XQ3 MG  A2 VDD VSS pump_drv_inv4
+XN4 BS A3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow fall, so PG and K can follow ST down
+XCS ST BS cap_cmim w=36.5u l=36.5u $ 2.0 pF, ten times the 0.2 pF that K and ST carry
 
 * precharge, on only while both the phase and the boost plate are low
 XQ  PQ0 A  BS VDD VSS pump_drv_nor2
 XQ1 PQN PQ0 VDD VSS pump_drv_inv4 $ into CG's 40 fF and 16 fF of wiring
 XQ2 PQ  PQN VDD VSS pump_drv_inv4 $ into the PG pair and 13 fF of wiring
-XMP ST  PG VDD ST sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4p ad=1.4p ps=9u pd=9u $ refills 0.2 pC a kick within 5 ns at slow
+XMP ST  PG VDD ST sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.2p ps=10u pd=8.4u $ refills a kick in 3 ns at slow, and holds ST 0.3 V under the VDD ramp at fast
 XCG PG  PQN cap_cmim w=5.2u l=5.2u $ 40 fF, lifts PG to 0.7 VDD before the plate rises
-XPG PG  PQ ST ST  sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ PG follows ST up
-XNG PG  PQ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XPG PG  PQ ST ST  sg13_hv_pmos w=8u l=0.5u ng=2 as=1.4p ad=1.2p ps=10u pd=8.4u $ PG within 0.3 V of ST as the plate falls, fast
+XNG PG  PQ VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ PG under 0.25 V 1 ns after the plate falls, slow
 
 * output
-XMU K   VDD ST ST sg13_lv_pmos w=12u l=0.13u ng=2 as=2.0p ad=2.0p ps=16u pd=16u $ on once ST is 0.4 V above VDD
-* XMD turns on three gates after the phase falls and one before BS falls, which
-* costs a little of ST's charge and saves 0.5 ns of the kick's fall at slow.
-XMD K   MG VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 as=6.8p ad=6.0p ps=50u pd=42u $ 9 uA/um at 0.9 V, slow: K from 1.3 to 0.2 V in 0.6 ns
+XQ3 MG  A2 VDD VSS pump_drv_inv4 $ two in parallel into 130 fF of XMU and XMD
+XQ4 MG  A2 VDD VSS pump_drv_inv4
+XMU K   MG ST ST  sg13_hv_pmos w=16u l=0.5u ng=4 as=2.7p ad=2.4p ps=20u pd=17u $ K to 1.5 V 1.2 ns after MG falls, slow
+XMD K   MG VSS VSS sg13_hv_nmos w=54u l=0.6u ng=9 as=9.2p ad=8.1p ps=68u pd=57u $ K from 1.7 to 0.25 V in 1.5 ns, slow
 
 * reset release held while K is up, and one delay element after it
-XKP KL  K  VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=1.4p ad=1.4p ps=11u pd=11u $ KL rises once K is under 0.4 V, 0.6 ns at slow
-XKN KL  K  VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XKP KL  K  VDD VDD sg13_hv_pmos w=9u l=0.5u ng=2 as=1.6p ad=1.4p ps=12u pd=11u $ drive of the earlier 8 um at 0.45 um, KL up 1.7 ns after K, slow
+XKN KL  K  VSS VSS sg13_hv_nmos w=1.35u l=0.6u ng=1 as=0.46p ad=0.46p ps=3.4u pd=3.4u $ drive of the earlier 1 um at 0.45 um
+XCK KL  VSS cap_cmim w=3.2u l=3.2u $ 15 fF, holds KL within 0.3 V of its rails as K swings 2 V
 XKD KLD KL VDD VSS pump_drv_delay
 XJI JN  J  VDD VSS pump_drv_inv
 XJK JK  JN KLD VDD VSS pump_drv_nand2
@@ -157,8 +163,8 @@ XNO Y R VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 
 * Output-gate reset control, into XPRC, XNRC and about 25 fF of wiring. The
 * pull-up is the weak side, so the reset comes on 0.5 ns after the kick falls
-* at fast.
+* and 0.5 ns before the plate drops at fast.
 .subckt pump_drv_rst Y A VPP VSS
-XP Y A VPP VPP sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP Y A VPP VPP sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XN Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.1u pd=3.1u
 .ends pump_drv_rst

@@ -20,7 +20,7 @@ The first cut met function and wake at every corner, but the review of the lande
    A VPP-low detector, a PMOS current comparator of VPP against VDD with its own bias and no connection to the regulation divider or VREF, turns the standby clamp on while VPP is more than about 60 mV under VDD with EN high. The clamp then charges the reservoir to near VDD, where the VPP-supplied kick drivers work, and lets go, and the pump takes over as at wake. The detector draws at most 2 uA. Power-up with EN high, a load pulse far beyond 50 uA and a clock pause all end this way, at every corner.
 
 1.4 Standby clamp and its well
-   The clamp holds VPP within 30 mV of VDD at 50 uA at the slow corner. It is two PMOS in series, each twice the width of a single clamp, the one at VDD with its n-well on VDD and the one at VPP with its n-well on VPP, so no junction is forward-biased whichever rail is higher. Cross-coupled well switches would conduct only when VPP and VDD differ by a PMOS threshold, which they never do in operation. The wake bench applies its load during standby and starts from the state the clamp gives in a transient. The wait from VDD settled to EN high is stated in the README.
+   The clamp holds VPP within 30 mV of VDD at 50 uA at the slow corner. It is two PMOS in series, each twice the width of a single clamp, with one n-well on their middle node CM. A well on each device's own rail left CM charged above VPP by the gate edge at enable, with XMCD's drain forward-biased by 0.49 V in regulation at slow, and XMCP's source forward by 0.65 V during the VDD ramp (Design failures, section 3.30). Cross-coupled well switches would conduct only when VPP and VDD differ by a PMOS threshold, which they never do in operation. The wake bench applies its load during standby and starts from the state the clamp gives in a transient. The wait from VDD settled to EN high is stated in the README.
 
 1.5 NOR-based four-phase clock generator
    clk4ph becomes two cross-coupled NOR gates per phase pair with delay elements in their feedback, as in *New Four-Phase Generation Circuits for Low-Voltage Charge Pumps* (section 3): one pair gives the non-overlapping plate phases of branches A and B from CLK, and a second pair, fed from the first, gives the kick phases nested inside them, with the gate resets as the gaps between. Gaps are set for 0.5 ns at the fast corner by delay elements whose delay is an RC of a kit resistor and cap_cmim, which varies about half as much over the corners as a starved inverter, so the transfer window at the slow corner is no longer eaten by taps sized there. Gaps are measured at the switch gates, driver delays included, at fast, fs and slow, and the input-gate reset is timed from the kick driver's falling output. Each branch stays gated by its own decision, taken at the edge before its event and held through its refill.

@@ -147,6 +147,24 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 3.28 Input-gate reset after the plate rise
    pump_drv holds the input-gate reset released until the 2VDD kick is down and then one delay element longer, so the reset comes on 1.09 ns (fast) to 4.30 ns (slow) after the kick falls, after the plate has risen at every corner. At slow the path is 1.5 ns for KL, 1.4 ns in the delay element, 0.7 ns in the NAND and 1.16 ns in the VPP level shifter and inverter, while the plate rises 1.20 ns after the kick falls. The input switch is already off by then, as its gate has come down with the kick. Three changes of clk4ph were tried and none was kept (timing bench, extracted pump, fast and slow): ending the refill kick straight from the gated clock gave +0.007 and -2.053 ns with a window of 4.013 ns at slow; the plate one element later gave 0.460 and -1.263 ns but a window of 2.479 ns at slow; both together gave 0.747 and -0.259 ns with a window of 2.460 ns. A fix needs the reset path in pump_drv to come on within about 0.6 ns of the kick's fall at slow.
 
+3.29 Output-gate reset PMOS forward into its well (three attempts)
+   XMRO ties the output gate GO to the flying node F with its n-well on GO. At the plate rise F steps about 1.06 V above a GO that follows only through XMRO's channel (about 2 kohm into 0.9 pF), so XMRO's p+ drain at F is forward-biased into the well by 1.02 V at fast and 1.00 V at slow on every event. At the kick GO rises 0.75 to 1.0 V above F within about 0.3 ns, so a well of its own must hold GO's peak between events. Three such wells were tried on the schematic (scratch copies of the charge bench with every branch node saved, fast) and none was kept:
+
+   - A cross-coupled well pair between F and GO with 0.2 pF from the plate: each PMOS discharges the well once its gate is a threshold below it, so the well followed the higher node only when F and GO differed by a threshold and floated otherwise. In standby the well sat 0.48 V under F, and at the kick GO was 0.38 V above it in regulation and 0.83 V in the first events.
+   - A peak holder charged from GO during the kick through a 1 um PMOS gated by the inverse of RC, with an NMOS from VDD for the first charge, 0.2 pF from the plate and 60 fF from the kick: each kick fall and plate fall coupled the well down while the PMOS still conducted into GO, and F and GO rose 0.25 and 0.39 V above it in regulation, 0.71 and 0.82 V in the first events.
+   - The same with a 2 um charging PMOS, a skewed inverter and 100 fF from the kick: the inverter output was coupled below VSS at the kick fall and the well emptied into GO, 0.55 and 0.63 V forward.
+
+   GO's lag on the plate rise also keeps the open-loop gate peak at fast at 3.13 V, so a tie fast enough to remove it would push GO towards F plus 0.83 VPP, about 3.4 V in open loop at fast, past the 3.3 V rating. The fault stays open.
+
+3.30 Clamp well on a rail
+   With XMCD's n-well on VDD, the gate edge at enable charged the clamp's middle node CM above VPP and nothing discharged it at -40 C, so CM sat 0.49 V above VDD in regulation at slow with XMCD's drain forward-biased, and XMCP's source junction reached 0.65 V during the VDD ramp with its well on VPP. Both devices now share one n-well on CM, so no p+ area sits above its well in regulation. During the VDD ramp at slow XMCD's source is 0.29 V above the well.
+
+3.31 sg13_hv NMOS lengthened at the same W/L
+   XMND, XNRC and XNRI went from 0.45 to 0.6 um, the length for which the kit states its 3.3 V rating, with their widths scaled for the same W/L. The longer devices have a higher threshold, and XMND at 80 um by 0.6 um gives 43 to 78 % of the former current near threshold, so the output gate follows the flying node down more slowly and the returned charge at slow rose from 21.3 to 26.0 % (charge bench on the schematic). Matching the drive near threshold would take 110 to 160 um, whose capacitance on GO is taken from VPP at every kick, so it was not tried.
+
+3.32 Precharge source of the 2VDD kick forward during the VDD ramp (three attempts)
+   At slow nothing in the kick driver's chain works until the plate logic settles near 0.63 V of VDD, and until then ST follows the boost plate at 0.38 of VDD, so the VDD source of the precharge PMOS XMP is 0.62 V forward into its n-well on ST (0.29 V at fast). Holding PG at VSS from the start (a scratch circuit with an ideal pull-down) still left 0.27 V, and diode-connected lv devices from VDD to ST left 0.51 to 0.54 V, so a PG pull-down alone cannot mend it. Three attempts gave XMP an n-well of its own (WP) on a 200 kohm rhigh to VDD with an sg13_hv PMOS from ST to WP (stress bench, schematic, slow and fast). All three kept the ramp within 0.1 V, but WP fell behind ST on the 3 V/ns plate edge: 0.34 and 0.35 V with a 2 um PMOS gated by PQ, 0.33 and 0.34 V gated by MG, and 0.42 and 0.41 V with an 8 um PMOS, whose gate-to-body capacitance pulled WP down with MG. None was kept. A plate that rests at a defined level while VDD ramps may remove the cause.
+
 6 Layout
 --------
 

@@ -37,6 +37,7 @@ SIZES = {
         "N2": ("nmos",   1,    0.13, 1,  "Y",  "AN", "VSS"),
         "P1": ("pmos",   0.3,  0.2,  1,  "YN", "Y",  "VPP"),
         "P2": ("pmos",   0.3,  0.2,  1,  "Y",  "YN", "VPP"),
+        "NU": ("nmos",   0.5,  0.13, 1,  "VPP", "AN", "YN"),
     },
     "kick": {
         "P1": ("pmos",   4,    0.13, 2,  "Y1", "A",  "VPP"),
@@ -49,25 +50,25 @@ SIZES = {
         "N":  ("nmos",   0.3,  0.13, 1,  "Y",  "A",  "VSS"),
     },
     "rst": {
-        "P":  ("pmos",   0.6,  0.13, 1,  "Y",  "A",  "VPP"),
+        "P":  ("pmos",   0.8,  0.13, 1,  "Y",  "A",  "VPP"),
         "N":  ("nmos",   1.2,  0.13, 1,  "Y",  "A",  "VSS"),
     },
     "hvc": {
         "P1": ("pmos",   0.6,  0.13, 1,  "A1", "A",  "VDD"),
         "N1": ("nmos",   0.3,  0.13, 1,  "A1", "A",  "VSS"),
-        "P2": ("pmos",   1.2,  0.13, 1,  "A2", "A1", "VDD"),
-        "N2": ("nmos",   0.6,  0.13, 1,  "A2", "A1", "VSS"),
+        "P2": ("pmos",   2.4,  0.13, 2,  "A2", "A1", "VDD"),
+        "N2": ("nmos",   1.2,  0.13, 1,  "A2", "A1", "VSS"),
         "P3": ("pmos",   2.4,  0.13, 2,  "A3", "A2", "VDD"),
         "N3": ("nmos",   1.2,  0.13, 1,  "A3", "A2", "VSS"),
         "P4": ("pmos",   8,    0.13, 2,  "BS", "A3", "VDD"),
-        "N4": ("nmos",   4,    0.13, 1,  "BS", "A3", "VSS"),
-        "MP": ("pmos",   4,    0.13, 1,  "ST", "PG", "VDD"),
-        "PG": ("pmosHV", 2,    0.45, 1,  "PG", "PQ", "ST"),
-        "NG": ("nmosHV", 1,    0.45, 1,  "PG", "PQ", "VSS"),
-        "MU": ("pmos",   12,   0.13, 2,  "K",  "VDD", "ST"),
-        "MD": ("nmosHV", 40,   0.45, 8,  "K",  "MG", "VSS"),
-        "KP": ("pmosHV", 8,    0.45, 2,  "KL", "K",  "VDD"),
-        "KN": ("nmosHV", 1,    0.45, 1,  "KL", "K",  "VSS"),
+        "N4": ("nmos",   1,    0.13, 1,  "BS", "A3", "VSS"),
+        "MP": ("pmos",   8,    0.13, 2,  "ST", "PG", "VDD"),
+        "PG": ("pmosHV", 8,    0.5,  2,  "PG", "PQ", "ST"),
+        "NG": ("nmosHV", 2,    0.6,  1,  "PG", "PQ", "VSS"),
+        "MU": ("pmosHV", 16,   0.5,  4,  "K",  "MG", "ST"),
+        "MD": ("nmosHV", 54,   0.6,  9,  "K",  "MG", "VSS"),
+        "KP": ("pmosHV", 9,    0.5,  2,  "KL", "K",  "VDD"),
+        "KN": ("nmosHV", 1.35, 0.6,  1,  "KL", "K",  "VSS"),
     },
     "nor2": {
         "PA": ("pmos",   1.2,  0.13, 1,  "M",  "A",  "VDD"),
@@ -95,13 +96,13 @@ SIZES = {
     "core": {
         "MI":  ("nmosHV", 60,  0.6,  12, "VDD", "GI",  "F"),
         "MRI": ("pmosHV", 2,   0.6,  1,  "VDD", "RCI", "GI"),
-        "PRI": ("pmosHV", 0.5, 1,    1,  "RCI", "RI",  "GI"),
-        "NRI": ("nmosHV", 2,   0.45, 1,  "RCI", "RI",  "VSS"),
+        "PRI": ("pmosHV", 4,   0.5,  1,  "RCI", "RI",  "GI"),
+        "NRI": ("nmosHV", 2.7, 0.6,  1,  "RCI", "RI",  "VSS"),
         "MO":  ("nmosHV", 40,  0.6,  8,  "F",   "GO",  "VPP"),
         "MRO": ("pmosHV", 6,   0.6,  2,  "F",   "RC",  "GO"),
         "PRC": ("pmosHV", 0.5, 1,    1,  "RC",  "RO",  "GO"),
-        "NRC": ("nmosHV", 2,   0.45, 1,  "RC",  "RO",  "VSS"),
-        "MND": ("nmosHV", 60,  0.45, 12, "GO",  "VPP", "F"),
+        "NRC": ("nmosHV", 2.7, 0.6,  1,  "RC",  "RO",  "VSS"),
+        "MND": ("nmosHV", 80,  0.6,  16, "GO",  "VPP", "F"),
     },
     "clamp": {
         "MCD": ("pmos",   30,  0.13, 6,  "CM",  "ENH", "VDD"),
@@ -114,6 +115,7 @@ CAPS = {
     "hvc": {
         "CS":  (36.5,  "ST", "BS"),
         "CG":  (5.2,   "PG", "PQN"),
+        "CK":  (3.2,   "KL", "VSS"),
     },
     "delay": {
         "C":   (3,     "R",  "VSS"),
@@ -135,6 +137,7 @@ STAGES = {
     "HQ1": ("inv4",  {"Y": "H.PQN", "A": "H.PQ0"}),
     "HQ2": ("inv4",  {"Y": "H.PQ", "A": "H.PQN"}),
     "HQ3": ("inv4",  {"Y": "H.MG", "A": "H.A2"}),
+    "HQ4": ("inv4",  {"Y": "H.MG", "A": "H.A2"}),
     "HKD": ("delay", {"Y": "H.KLD", "A": "H.KL"}),
     "HJI": ("inv",   {"Y": "H.JN", "A": "J", "VPP": "VDD"}),
     "HJK": ("nand2", {"Y": "JX", "A": "H.JN", "B": "H.KLD"}),
@@ -152,17 +155,17 @@ STAGES = {
 # sits right of the core, because every femtofarad that it charges each event
 # is taken from the pump's own output.
 ROW = [
-    ("VDD",  ["H.P1", "H.P2", "H.P3", "H.P4", "HQ3.P", "HQ.PA", "HQ.PB", "HQ1.P", "HQ2.P", "ntap"]),
-    ("sub",  ["tap", "H.N1", "H.N2", "H.N3", "H.N4", "HQ3.N", "HQ.NA", "HQ.NB", "HQ1.N", "HQ2.N", "tap",
+    ("VDD",  ["H.P1", "H.P2", "H.P3", "ntap", "H.P4", "HQ3.P", "HQ4.P", "HQ.PA", "HQ.PB", "HQ1.P", "HQ2.P", "ntap"]),
+    ("sub",  ["tap", "H.N1", "H.N2", "H.N3", "H.N4", "HQ3.N", "HQ4.N", "HQ.NA", "HQ.NB", "HQ1.N", "HQ2.N", "tap",
               "H.NG", "ring:H.MD", "tap"]),
-    ("H.ST", ["H.MP", "H.MU", "ntap"]),
-    ("H.ST", ["H.PG", "ntap"]),
+    ("H.ST", ["H.MP", "ntap"]),
+    ("H.ST", ["H.PG", "H.MU", "ntap"]),
     ("VDD",  ["H.KP", "ntap"]),
     ("sub",  ["tap", "H.KN", "tap", "HKD.N", "HKD.R", "HKD.NO", "HJI.N", "HJK.NA", "HJK.NB", "tap"]),
     ("VDD",  ["HKD.P", "HKD.PO", "HJI.P", "HJK.PA", "HJK.PB", "ntap", "LR.PI"]),
-    ("sub",  ["tap", "LR.NI", "LR.N1", "LR.N2", "BR.N", "tap"]),
+    ("sub",  ["tap", "LR.NI", "LR.N1", "LR.NU", "LR.N2", "BR.N", "tap"]),
     ("VPP",  ["LR.P1", "LR.P2", "BR.P", "ntap", "BJ.P", "LJ.P2", "LJ.P1"]),
-    ("sub",  ["tap", "BJ.N", "LJ.N2", "LJ.N1", "LJ.NI", "tap"]),
+    ("sub",  ["tap", "BJ.N", "LJ.N2", "LJ.NU", "LJ.N1", "LJ.NI", "tap"]),
     ("VDD",  ["LJ.PI", "ntap", "DRV.P1", "DRV.P2", "DRV.P3", "ntap", "DRV.P4", "ntap"]),
     ("sub",  ["tap", "DRV.N1", "DRV.N2", "DRV.N3", "tap", "DRV.N4", "tap"]),
     ("sub",  ["tap", "ring:X.MND", "ring:X.MI", "ring:X.MO", "tap"]),
@@ -170,18 +173,17 @@ ROW = [
     ("sub",  ["tap", "X.NRI", "X.NRC", "tap"]),
     ("X.GO", ["X.PRC", "X.MRO", "ntap"]),
     ("VDD",  ["LO.PI", "ntap"]),
-    ("sub",  ["tap", "LO.NI", "LO.N1", "LO.N2", "KO.N1", "KO.N2", "tap"]),
+    ("sub",  ["tap", "LO.NI", "LO.N1", "LO.NU", "LO.N2", "KO.N1", "KO.N2", "tap"]),
     ("VPP",  ["LO.P1", "LO.P2", "KO.P1", "KO.P2", "ntap"]),
 ]
 
 # Between the mirrored branches
 CENTER_ROW = [
-    ("VDD",  ["C.MCD", "ntap"]),
-    ("VPP",  ["ntap", "C.MCP"]),
+    ("C.CM", ["C.MCD", "ntap", "C.MCP"]),
 ]
 
 # Capacitors over the channel, in groups centred over the devices they serve
-CAP_ROW = [["H.CS", "H.CG", "HKD.C"], ["X.CF", "X.CBI", "X.CBO"]]
+CAP_ROW = [["H.CS", "H.CG", "H.CK", "HKD.C"], ["X.CF", "X.CBI", "X.CBO"]]
 CAP_SPACE = 3.0
 
 GLOBAL = ["VSS", "VDD", "VPP", "ENH"]

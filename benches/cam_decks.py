@@ -200,7 +200,12 @@ def row_deck():
     lines += [
         "* Stands in for the 200 pF reservoir; the system bench uses its own VPP.",
         ".param vpp_bench=1.20",
+        "* The generator's VDD rises from 0 V over 20 ns with EN low, as an operating",
+        "* point with it up did not converge at sf, and EN rises at 0.3 us, once the",
+        "* clamp has brought VPP near VDD. The row's VDD is up from the start, so",
+        "* that every cell keeps the state it is given.",
         "VDD  vdd    0 {vdd}",
+        "VGEN vddg   0 pwl(0 0 20n {vdd})",
         "VSS  vss    0 0",
         "VVPP vpp_in 0 {vpp_bench}",
         "RVPP vpp_in vpp 2",
@@ -228,7 +233,7 @@ def row_deck():
 
 
 def system_deck():
-    start_ns = 700.0
+    start_ns = 950.0
     at = Times(start_ns)
     lines = head("system.sp", "system: whole circuit, wake, load steps, ternary write and two searches",
                  "lilvpp with its TCAM row at every step")
@@ -237,22 +242,28 @@ def system_deck():
     lines += [f".include ../cells/{name}.spice" for name in blocks]
     lines += title("Supplies, clock, enable and reference")
     lines += [
+        "* The generator's VDD rises from 0 V over 20 ns with EN low, as an operating",
+        "* point with it up did not converge at sf, and EN rises at 0.3 us, once the",
+        "* clamp has brought VPP near VDD. The row's VDD is up from the start, so",
+        "* that every cell keeps the state it is given.",
         "VDD  vdd    0 {vdd}",
+        "VGEN vddg   0 pwl(0 0 20n {vdd})",
         "VSS  vss    0 0",
         "VCLK clk_in 0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)",
-        "RCLK clk_in clk 1k",
-        "VEN  en_in  0 pwl(0 0 20n 0 20.05n {vdd})",
+        "ECLK clk_rail 0 vol='v(clk_in)*v(vddg)/{vdd}'",
+        "RCLK clk_rail clk 1k",
+        "VEN  en_in  0 pwl(0 0 300n 0 300.05n {vdd})",
         "REN  en_in  en 1k",
         "VREF vref_in 0 {vref}",
         "RREF vref_in vref 1k",
         "",
-        "* 50 uA from enable, a step to no load at 0.75 us and back at 0.85 us. The",
-        "* write and searches come first, at 0.7 us, once VPP is in the band at slow.",
-        "ILOAD vpp vss pwl(0 0 20n 0 20.1n 50u 750n 50u 750.1n 0 850n 0 850.1n 50u)",
+        "* 50 uA from the start, a step to no load at 1.0 us and back at 1.1 us. The",
+        "* write and searches come first, at 0.95 us, once VPP is in the band at slow.",
+        "ILOAD vpp vss pwl(0 0 20n 50u 1000n 50u 1000.1n 0 1100n 0 1100.1n 50u)",
     ]
     lines += stimulus(at)
     lines += title("Generator and row")
-    lines += ["XGEN vdd vss clk en vref wlsel wl vpp lilvpp"]
+    lines += ["XGEN vddg vss clk en vref wlsel wl vpp lilvpp"]
     lines += row_instance() + initial_state()
     lines += title("Analysis")
     lines += [
@@ -261,7 +272,7 @@ def system_deck():
         "* The row's 760 devices make each time step of the pump costly. A reltol of",
         "* 1e-3 halves the run time and moves VPP by well under a millivolt.",
         ".option reltol=1e-3",
-        ".tran 0.1n 950n",
+        ".tran 0.1n 1200n",
         "",
         "* quit ends the run here. Without it ngspice -b runs the analysis a second",
         "* time, and every param measure fails on that pass.",

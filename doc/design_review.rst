@@ -163,25 +163,25 @@ The landed design with the drawn pump was run at every corner and on altered cop
    * - R19
      - In the 2VDD input-kick driver, the sg13_lv output PMOS XMU saw 1.74 V drain to source at fast (1.58 V at slow) for about 100 ps on every refill kick while it carried about 0.7 mA, because the boost plate lifted ST before K had left 0 V.
      - Device rating on every event
-     - @R19FIX@
+     - XMU became an sg13_hv PMOS gated from MG, so that with XMD it forms an inverter supplied from ST that switches one gate ahead of the boost plate at both edges (Design failures, section 3.23). Every sg13_hv device of the pump is drawn at its rated length, 0.6 um for NMOS and 0.5 um for PMOS.
      - stress bench at every corner (rows lv_vgs, lv_vgd, lv_vds, hv_vgs, hv_vgd, hv_vds, hv_length)
      - @R19RES@
    * - R20
      - The drain of the output-gate reset PMOS XMRO at the flying node was forward-biased into its n-well on the gate by 1.02 V at fast on every plate rise, about 41 fC a rise: substrate injection beside the n+ switches. The gate also lagged the flying node on the plate fall, so the output switch returned charge from VPP.
      - Latch-up trigger on every event
-     - @R20FIX@
+     - None found. Three wells of XMRO's own, held at or above both the flying node and the gate, failed on the schematic, because the well must hold the gate's peak between events without losing a threshold (Design failures, section 3.29). The sg13_hv pull-down XMND at its rated length raised the returned charge at slow from 21.3 to 26.0 % (section 3.31).
      - stress bench at every corner (row junction); charge bench (make charge)
      - @R20RES@
    * - R21
      - XPG and XMU drains 0.70 and 0.50 V forward into the ST well when the boost plate fell; an undershoot of the level shifter's YN to -0.33 V put 1.56 V on its keepers at slow; the clamp's middle node floated 0.46 V above VPP in regulation, and XMCP's source junction reached 0.65 V during the VDD ramp.
      - Device rating and junctions
-     - @R21FIX@
+     - XMD pulls K down with XMU nearly off before the boost plate falls, the plate falls more slowly and XPG is 8 um (section 3.24). An sg13_lv NMOS from VPP gated by AN lifts the level shifter's YN as A falls (section 3.25). Both clamp devices share one n-well on CM (section 3.30). The precharge PMOS XMP is still 0.62 V forward during the VDD ramp at slow, and three attempts are recorded (section 3.32).
      - stress bench at every corner (rows junction, lv_vds)
      - @R21RES@
    * - R22
      - The recovery and timing benches were kept out of the sign-off run under a 'tool:' reason, but signoff runs and judges a project's own rows at every corner. Recovery was held by a stand-in script in ``.ci/run``, and timing by nothing.
      - Checks missing from the sign-off
-     - Own rows recover_clock, recover_load, timing_gap and timing_window in the generator's configuration, judged at every corner. The stand-in script and its test were removed. The timing bench's plate-rise measure no longer takes the refill bump on the plate node. @R22FIX@
+     - Own rows recover_clock, recover_load, timing_gap and timing_window in the generator's configuration, judged at every corner. The stand-in script and its test were removed. The timing bench's plate-rise measure no longer takes the refill bump on the plate node. The input kick's release comes from a tap at half of clk4ph's first delay element, and the output-gate reset control's pull-up is 0.8 um (sections 3.27 and 4.10). The input-gate reset still comes on after the plate rises at every corner (section 3.28), so the row of all gaps stays open, and a row of the output switch's own gaps (timing_output_gap) holds the sequence that the planted clk4ph fault breaks.
      - signoff run of the generator's configuration
      - @R22RES@
    * - R23
@@ -193,6 +193,6 @@ The landed design with the drawn pump was run at every corner and on altered cop
    * - R24
      - CI used 12834 s of ngspice CPU time on 8 cores before the model, logic and flow benches, and a machine may have 2 cores within the 120-minute limit.
      - CI time
-     - @R24FIX@
+     - The wake bench runs at reltol 1e-3 (0.4317 us against 0.4307 us at slow), the recovery bench's load pulse comes 0.57 us after band entry at slow instead of 2 us, the system bench writes and searches before its load steps and ends at 0.95 us instead of 1.41 us, and the planted clk4ph fault is aimed at the short timing bench instead of the open loop. The new stress bench runs at reltol 1e-3.
      - ``.ci/run`` prints each bench's CPU time and the charged total against a budget of 9000 s
      - @R24RES@

@@ -222,6 +222,9 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.11 Recovery bench past its time-out under load
    With ten ngspice runs on eight cores, the recovery bench at tt did not finish within the 30 minutes that ``signoff sim`` allows (commit 4f40bb4). After the clock pause the pump regulated for 2.4 us before the load pulse, and the largest time step of 0.1 ns forces ten points a nanosecond even where nothing switches. The pulse now comes at 3.6 us, 0.57 us after band entry at slow, and the run ends at most at 7 us. The clock pause and everything before the pulse are unchanged, so the clock figure is too.
 
+4.12 Timing bench without an operating point at sf and slow
+   With the redrawn pump, the timing bench's operating point with VPP set to 1.20 V above VDD did not converge at sf, and with more gmin and source steps not at slow either. Starting from the initial conditions alone (``uic``) left the VPP-side level shifters in a state from which no kick followed, and with VDD ramped as well ngspice saved no data. The bench now starts from 0 V, and VDD and a 1.20 V source behind 100 ohm on VPP rise over 2 ns, so the operating point is trivial and VPP stays within about 15 mV of 1.20 V while every event fires.
+
 5 Start-up from 0 V
 --------------------------
 

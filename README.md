@@ -19,8 +19,8 @@ The blocks are listed in the following table.
 | block | function |
 |---|---|
 | clk4ph | Two cross-coupled NOR gates with RC delay elements (rppd and cap_cmim) in their feedback, giving non-overlapping event windows for the two branches, with the plate, output-gate reset and kick phases nested one element apart, per-branch gating by each branch's own decision, and the comparator clock |
-| pump_drv | Tapered sg13_lv plate drivers from VDD, output-gate kick drivers and reset controls supplied from VPP, and a bootstrapped kick of twice VDD for each input gate, supplied from VDD |
-| pump_core | Two branches, each a 5 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp of two series sg13_lv PMOS, each with its n-well on its own rail |
+| pump_drv | Tapered sg13_lv plate drivers from VDD, output-gate kick drivers and reset controls supplied from VPP, and a bootstrapped kick of twice VDD for each input gate, supplied from VDD, whose output stage is an sg13_hv inverter supplied from its storage node |
+| pump_core | Two branches, each a 5 pF cap_cmim flying capacitor with sg13_hv input and output switches, their boost capacitors and bootstrapped gate resets, and the standby clamp of two series sg13_lv PMOS in one n-well on their middle node |
 | pump | pump_drv and pump_core as one drawn cell, with the flying nodes and switch gates of both branches (FA, FB, GOA, GOB, GIA, GIB) as ports for the benches only |
 | vpp_det | VPP-low detector: a PMOS current comparator of VPP against VDD that holds the clamp on while VPP is 39 to 83 mV or more under VDD, so the generator restarts from any VPP |
 | vpp_res | 200 pF reservoir of 25 cap_cmim units |
@@ -88,14 +88,14 @@ The first plot shows the wake from VPP = VDD into the band and the refresh event
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, the kit's Python with the klayout module named by `PYTHON_EXE` (with gdstk, for the layout), and `signoff`, the project's sign-off command, which is installed on the build machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows that are not met yet are listed in `signoff/pending`, and the run then ends in SIGNOFF OPEN.
 
-Two commands do everything on a fresh machine:
+Two commands do everything on a fresh machine, the set-up included:
 
 ```
 make        # the whole circuit at tt, then plots of VPP, WL and the matchline in doc/figures/
 make test   # the measurement tests and the lock check
 ```
 
-`make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make layout` writes the pump's GDS to `build/gds/` and its picture to `doc/figures/`; the targets that simulate the pump build its layout first. `make charge` runs the charge bench on the pump's schematic at every corner. Outside CI, `make trip200` runs the trip bench on 200 samples at slow and `make crossings` runs each block's shortest bench at the corner crossings of *Corner crossings*. `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
+Both first run `make setup`, which installs the packages of `requirements.txt` in Python 3 and gdstk in the kit's Python. `make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, `make layout` writes the pump's GDS to `build/gds/`, and `make picture` draws it in `doc/figures/`. The targets that simulate the pump build its layout first. `make charge` runs the charge bench and `make stress` the stress bench on the pump's schematic at every corner. Outside CI, `make trip200` runs the trip bench on 200 samples at slow and `make crossings` runs each block's shortest bench at the corner crossings of *Corner crossings*. `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
 
 ## 6 Files
 
@@ -103,8 +103,8 @@ make test   # the measurement tests and the lock check
 |---|---|
 | cells/ | one subcircuit a file |
 | layout/ | the gdstk script that draws the pump |
-| benches/ | ngspice decks, one a row of the specification, the recovery, timing and charge decks, `cam_decks.py`, which writes `row.sp` and `system.sp`, and the crossings configuration |
-| python/lilvpp/ | measurement of wake, band, ripple, supply current and sigma; table and plot scripts |
+| benches/ | ngspice decks, one a row of the specification, the recovery, timing, stress and charge decks, `cam_decks.py`, which writes `row.sp` and `system.sp`, and the crossings configuration |
+| python/lilvpp/ | measurement of wake, band, ripple, supply current, sigma and device stress; table and plot scripts |
 | tests/ | tests of the measurement code on synthetic waveforms, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | architecture changes, design review, design failures, corner crossings, tables and figures |

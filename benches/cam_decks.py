@@ -200,12 +200,7 @@ def row_deck():
     lines += [
         "* Stands in for the 200 pF reservoir; the system bench uses its own VPP.",
         ".param vpp_bench=1.20",
-        "* The generator's VDD rises from 0 V over 20 ns with EN low, as an operating",
-        "* point with it up did not converge at sf, and EN rises at 0.3 us, once the",
-        "* clamp has brought VPP near VDD. The row's VDD is up from the start, so",
-        "* that every cell keeps the state it is given.",
         "VDD  vdd    0 {vdd}",
-        "VGEN vddg   0 pwl(0 0 20n {vdd})",
         "VSS  vss    0 0",
         "VVPP vpp_in 0 {vpp_bench}",
         "RVPP vpp_in vpp 2",

@@ -21,7 +21,7 @@ def main(argv=None):
         return 2
     run, out = Path(args[0]), Path(args[1])
     try:
-        time, values = read_wrdata(str(run / "system.txt"), ["vpp", "wl", "ml", "match"])
+        time, values = read_wrdata(str(run / "system.txt"), ["vpp", "wl", "ml", "match", "up"])
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -165,19 +165,19 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - Device rating on every event
      - XMU became an sg13_hv PMOS gated from MG, so that with XMD it forms an inverter supplied from ST that switches one gate ahead of the boost plate at both edges (Design failures, section 3.23). Every sg13_hv device of the pump is drawn at its rated length, 0.6 um for NMOS and 0.5 um for PMOS.
      - stress bench at every corner (rows lv_vgs, lv_vgd, lv_vds, hv_vgs, hv_vgd, hv_vds, hv_length)
-     - @R19RES@
+     - Met at every corner. The largest sg13_lv terminal difference is 1.444 V (fast, the drain-source voltage of the input-reset inverter's PMOS XBJA.XP), and 1.33 to 1.42 V at the other corners; the largest sg13_hv one is 2.877 V (fs, XNRI), and no sg13_hv device is shorter than its rated length (stress bench in ``.ci/run`` on a clean clone of commit 461f6fc, pump schematic).
    * - R20
      - The drain of the output-gate reset PMOS XMRO at the flying node was forward-biased into its n-well on the gate by 1.02 V at fast on every plate rise, about 41 fC a rise: substrate injection beside the n+ switches. The gate also lagged the flying node on the plate fall, so the output switch returned charge from VPP.
      - Latch-up trigger on every event
      - None found. Three wells of XMRO's own, held at or above both the flying node and the gate, failed on the schematic, because the well must hold the gate's peak between events without losing a threshold (Design failures, section 3.29). The sg13_hv pull-down XMND at its rated length raised the returned charge at slow from 21.3 to 26.0 % (section 3.31).
      - stress bench at every corner (row junction); charge bench (make charge)
-     - @R20RES@
+     - Open. XMRO's drain is 0.96 V (tt) to 1.23 V (slow) forward into its well on every plate rise (same run). The returned charge at slow is 26.0 % (charge bench, schematic, working tree of commit efecc52).
    * - R21
      - XPG and XMU drains 0.70 and 0.50 V forward into the ST well when the boost plate fell; an undershoot of the level shifter's YN to -0.33 V put 1.56 V on its keepers at slow; the clamp's middle node floated 0.46 V above VPP in regulation, and XMCP's source junction reached 0.65 V during the VDD ramp.
      - Device rating and junctions
      - XMD pulls K down with XMU nearly off before the boost plate falls, the plate falls more slowly and XPG is 8 um (section 3.24). An sg13_lv NMOS from VPP gated by AN lifts the level shifter's YN as A falls (section 3.25). Both clamp devices share one n-well on CM (section 3.30). The precharge PMOS XMP is still 0.62 V forward during the VDD ramp at slow, and three attempts are recorded (section 3.32).
      - stress bench at every corner (rows junction, lv_vds)
-     - @R21RES@
+     - Mended for XPG, XMU, the level shifter and the clamp: the level shifters' PMOS see at most 1.37 V (slow) with VPP at its regulated level. Open for XMP, 0.62 V (slow) to 0.29 V (fast) during the VDD ramp, and for the input-gate reset PMOS XMRI, which has no path to VDD until the reset control on VPP works (same run).
    * - R22
      - The recovery and timing benches were kept out of the sign-off run under a 'tool:' reason, but signoff runs and judges a project's own rows at every corner. Recovery was held by a stand-in script in ``.ci/run``, and timing by nothing.
      - Checks missing from the sign-off
@@ -189,7 +189,7 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - Set-up
      - ``make setup``, which every target that needs Python depends on, installs the packages of ``requirements.txt`` and gdstk in the kit's Python. The layout picture has a target of its own, ``make picture``.
      - ``make`` and ``make test`` on a fresh clone with an empty HOME
-     - @R23RES@
+     - Met. On a fresh clone of commit 68b6618 with an empty HOME, ``make`` installed the packages, drew the layout, ran the system bench at tt (no error) and drew the plots, ending with exit 0, and ``make test`` ended with 94 passed and LOCK PASS. On the clone of commit 461f6fc before it, ``make`` stopped in the plot script, which read four columns where the system bench writes five, and the script was mended.
    * - R24
      - CI used 12834 s of ngspice CPU time on 8 cores before the model, logic and flow benches, and a machine may have 2 cores within the 120-minute limit.
      - CI time

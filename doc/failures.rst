@@ -225,6 +225,9 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.12 Timing bench without an operating point at sf and slow
    With the redrawn pump, the timing bench's operating point with VPP set to 1.20 V above VDD did not converge at sf, and with more gmin and source steps not at slow either. Starting from the initial conditions alone (``uic``) left the VPP-side level shifters in a state from which no kick followed, and with VDD ramped as well ngspice saved no data. The bench now starts from 0 V, and VDD and a 1.20 V source behind 100 ohm on VPP rise over 2 ns, so the operating point is trivial and VPP stays within about 15 mV of 1.20 V while every event fires.
 
+4.13 System bench without an operating point at sf
+   With the redrawn pump, the system bench's operating point with VDD up and EN low did not converge at sf (``.ci/run`` on commit b73cf05; ngspice named the clock input), and its figures at sf were lost. The generator's VDD now rises from 0 V over 20 ns with EN low, and EN rises at 0.3 us. The row keeps a VDD of its own that is up from the start, so every cell holds the state it is given. The memory cycle moved to 0.95 us, after band entry at slow, and the run ends at 1.2 us. The divider is still settling 0.3 us after power-up, so the loop regulates about 20 mV higher in this bench than after a start from a settled operating point.
+
 5 Start-up from 0 V
 --------------------------
 

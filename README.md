@@ -47,7 +47,7 @@ The top level has the following ports.
 
 ## 3 Power-up
 
-With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.33 us after VDD has settled, and within 12.6 mV by the time the wake bench raises EN at 1 us (wake bench in `.ci/run` on a clean clone of commit abdc6a3, extracted pump). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
+With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.361 us after VDD has settled, and within 12.6 mV by the time the wake bench raises EN at 1 us (wake bench in `.ci/run` on a clean clone of commit 461f6fc, extracted pump). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
 
 ## 4 Results
 

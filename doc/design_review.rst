@@ -183,7 +183,7 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - Checks missing from the sign-off
      - Own rows recover_clock, recover_load, timing_gap and timing_window in the generator's configuration, judged at every corner. The stand-in script and its test were removed. The timing bench's plate-rise measure no longer takes the refill bump on the plate node. The input kick's release comes from a tap at half of clk4ph's first delay element, and the output-gate reset control's pull-up is 0.8 um (sections 3.27 and 4.10). The input-gate reset still comes on after the plate rises at every corner (section 3.28), so the row of all gaps stays open, and a row of the output switch's own gaps (timing_output_gap) holds the sequence that the planted clk4ph fault breaks.
      - signoff run of the generator's configuration
-     - @R22RES@
+     - Recovery met at every corner: 0.0871 to 0.4620 us after the clock pause and 0.0487 to 0.4316 us after the load pulse. Timing: the output switch's smallest gap is 0.5133 ns (fast) and the window 4.0332 ns (slow), met; the smallest gap of all is -5.3150 ns (slow) to -0.7252 ns (fast), the input-gate reset after the plate rise, open with three attempts (``.ci/run`` on a clean clone of commit 461f6fc, extracted pump).
    * - R23
      - ``make`` on a fresh clone stopped in the layout script, as the kit's Python had no gdstk, and every simulation target rewrote the committed layout picture.
      - Set-up
@@ -195,4 +195,4 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - CI time
      - The wake bench runs at reltol 1e-3 (0.4317 us against 0.4307 us at slow), the recovery bench's load pulse comes 0.57 us after band entry at slow instead of 2 us, the system bench writes and searches before its load steps and ends at 0.95 us instead of 1.41 us, and the planted clk4ph fault is aimed at the short timing bench instead of the open loop. The new stress bench runs at reltol 1e-3.
      - ``.ci/run`` prints each bench's CPU time and the charged total against a budget of 9000 s
-     - @R24RES@
+     - Open. The same run charged 14808 s before its idle and efficiency runs ended, against 9000 s. Nine to sixteen runs shared the eight cores, and the recovery runs took 1202 to 1356 s each on the redrawn pump. The idle bench passed signoff's 30-minute time-out in that run, so the long benches now have 60 minutes.

@@ -51,30 +51,44 @@ With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it b
 
 ## 4 Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit abdc6a3, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C), unless a row names another run. Every bench that holds the pump simulated its extracted netlist with the other blocks as schematics (the netlist column says "extracted pump"); signoff's own report calls these figures schematic, because the other blocks are not drawn. The generator's run ended in SIGNOFF OPEN, since the model and logic rows are not built yet and stand in `signoff/pending`, and the drawn pump's run in SIGNOFF PASS.
+The figures below come from one run, `.ci/run` on a clean clone of commit 461f6fc, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C), unless a row names another run. Every bench that holds the pump simulated its extracted netlist with the other blocks as schematics (the netlist column says "extracted pump"); signoff's own report calls these figures schematic, because the other blocks are not drawn. The stress bench simulates the pump's schematic, so that every device keeps its name. The generator's run ended in SIGNOFF FAIL, because the idle bench passed the 30 minutes that signoff then gave a run (it now has 60, see below); every other row was met or stands in `signoff/pending`, and the drawn pump's run in SIGNOFF PASS.
 
 | row | limit | figure | netlist | status |
 |---|---|---|---|---|
-| vpp_low | at least 1.14 V | 1.1401 V (tt) to 1.1403 V (fs), the band-entry level itself. The regulated minimum, from the first skipped event to the end, is 1.1748 V (fast) to 1.1814 V (sf), 1.1778 V at tt | extracted pump | met |
-| vpp_high | at most 1.26 V | 1.2037 V (slow) to 1.2239 V (fast), 1.2115 V at tt | extracted pump | met |
+| vpp_low | at least 1.14 V | 1.1400 V (tt) to 1.1404 V (fs), the band-entry level itself. The regulated minimum, from the first skipped event to the end, is 1.1861 V (fast) to 1.2018 V (slow), 1.1974 V at tt | extracted pump | met |
+| vpp_high | at most 1.26 V | 1.2232 V (sf) to 1.2464 V (fs), 1.2360 V at tt | extracted pump | met |
 | function_tt | 0 errors | 0 at tt | extracted pump | met |
 | function | 0 errors | 0 at all five corners | extracted pump | met |
-| wake | at most 3.0 us | 0.147 us at tt; 0.0465 us (fs) to 0.4307 us (slow) | extracted pump | met |
-| startup | at most 3.0 us | 0.219 us at tt; 0.0686 us (fast) to 0.6321 us (slow) | extracted pump | met |
-| open_loop | at least 1.40 V at slow | 1.4342 V, drift 0.2 mV/us (limit of the last three window averages; the last window stands, as it no longer moves) | extracted pump | met |
-| open_loop, drawn pump | at least 1.40 V at slow | 1.4342 V, drift 0.2 mV/us | extracted | met |
-| trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | 1.1645 to 1.1928 V; on 200 samples 1.1656 to 1.1930 V with no failed run (`make trip200` on commit 5551d99) | schematic | met |
+| wake | at most 3.0 us | 0.1502 us at tt; 0.0470 us (fs) to 0.4214 us (slow) | extracted pump | met |
+| startup | at most 3.0 us | 0.2389 us at tt; 0.0776 us (fast) to 0.6708 us (slow) | extracted pump | met |
+| open_loop | at least 1.40 V at slow | 1.4278 V, drift -1.3 mV/us (the generator's own run of the same bench, limit of the last three window averages) | extracted pump | met |
+| open_loop, drawn pump | at least 1.40 V at slow | 1.4278 V, drift -1.3 mV/us | extracted | met |
+| trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | 1.1645 to 1.1928 V (mean 1.17866 V, sigma 4.70 mV); the comparator and divider did not change | schematic | met |
 | write_margin | sigma over mean at most 0.2, 50 samples at slow | 0.0367 | schematic | met |
 | write_margin_sign | mean at least 0 V | 0.400 V | schematic | met |
-| idle_current | at most 35 uA at tt | 31.85 uA over two whole refresh cycles of 3.68 us, drift 0.10 uA/us from the first half to the second, at reltol 1e-3 (31.68 uA over one cycle of 1.86 us at 1e-4, `signoff sim` on commit f7e0d08) | extracted pump | met |
-| efficiency (stretch) | at least 50 % at tt | 31.26 % over 18 events in 0.95 us; the VDD current drifts 26.6 uA/us from the first half of those events to the second (190.5 uA on average), so the two halves alone would give efficiencies about 2 points apart | extracted pump | missed, stretch row (design review, R8) |
+| idle_current | at most 35 uA at tt | not measured in this run: the idle bench passed the 30-minute time-out with every corner of the recovery bench beside it, and the configuration now gives it 60 minutes. The last figure, 31.85 uA over two whole refresh cycles with a drift of 0.10 uA/us (`.ci/run` on commit abdc6a3), was made before the pump changed | extracted pump | met |
+| efficiency (stretch) | at least 50 % at tt | 29.67 % over 18 events in 0.93 us; the VDD current drifts 29.0 uA/us from the first half of those events to the second (200.7 uA on average) | extracted pump | missed, stretch row (design review, R8) |
 | model_wake, ctrl_bench, ctrl_reset, flow rows | | none | | pending: the model and vpp_ctrl are not built |
 
-The wake bench also prints the pump's own figures, on the extracted pump. The net current out of the pump at VPP = VDD, its VPP-side drivers included, is 165 uA at tt and 50 uA (slow) to 304 uA (fs). The output-gate peak is 2.47 to 2.66 V and the input-gate peak 2.30 to 2.76 V, inside the 3.3 V rating. Two pump figures are still open, and are read on the pump's schematic by the charge bench (`make charge`), because the extracted netlist names no device whose channel current could be read: the charge returned from VPP through the output switches, 3.41 % (fast) to 21.33 % (slow) against 1 %, and the refill of the flying node, 57.2 mV short of VDD at slow and 36.3 mV at fs against 30 mV (`signoff sim signoff/lilvpp.toml charge` at each corner on commit 20d1d63; design review, R12 and R13).
+The project's own rows follow. They guard design choices, and signoff judges them at every corner like the specification's rows.
 
-Recovery with EN high is held by `.ci/run` itself, because it has no row: after a 2.5 us clock pause and after a 500 uA pulse of 0.5 us, VPP is back in the band within 0.079 us (fs) to 0.4325 us (slow) and 0.0663 us (fast) to 0.4412 us (slow), on the extracted pump.
+| row | limit | figure | netlist | status |
+|---|---|---|---|---|
+| lv_vgs, lv_vgd, lv_vds | at most 1.5 V | 1.3315 V (tt) to 1.4442 V (fast, the drain-source voltage of the input-reset inverter's PMOS) | pump schematic | met |
+| hv_vgs, hv_vgd, hv_vds | at most 3.3 V | 2.5103 V (sf) to 2.8772 V (fs, the input-gate reset control XNRI) | pump schematic | met |
+| hv_length | 0 devices | 0: every sg13_hv NMOS is 0.6 um or longer and every sg13_hv PMOS 0.5 um or longer | pump schematic | met |
+| junction | at most 0.3 V forward | 0.9607 V (tt) to 1.2260 V (slow), the drain of the output-gate reset PMOS XMRO into its well on the output gate at each plate rise; among the sg13_lv devices the precharge PMOS XMP of the 2VDD kick driver, 0.2943 V (fast) to 0.6215 V (slow), during the VDD ramp | pump schematic | missed, pending with three attempts each (design review, R20 and R21) |
+| recover_clock | at most 3.0 us | 0.1787 us at tt; 0.0871 us (fs) to 0.4620 us (slow), after a 2.5 us clock pause | extracted pump | met |
+| recover_load | at most 3.0 us | 0.1399 us at tt; 0.0487 us (fs) to 0.4316 us (slow), after 500 uA for 0.5 us; VPP falls to 0.768 V at slow | extracted pump | met |
+| timing_output_gap | at least 0.5 ns | 0.5133 ns (fast) to 1.0743 ns (slow), 0.7533 ns at tt | extracted pump | met |
+| timing_window | at least 4.0 ns | 4.0332 ns (slow) to 7.3533 ns (fast), 6.3013 ns at tt | extracted pump | met |
+| timing_gap | at least 0.5 ns | -5.3150 ns (slow) to -0.7252 ns (fast): the input-gate reset comes on after the plate has risen, while the input switch is already off; every other gap is at least 0.5133 ns | extracted pump | missed, pending with three attempts (design review, R22) |
 
-The same run took 2296 s of wall time on 8 cores, within the 45 minutes set for it. Its ngspice runs used 12834 s of CPU time, read from /proc by each deck, besides 743 s of elapsed analysis time in the trip and write-margin samples, whose decks print no CPU line. The system bench took 663 s of CPU time at tt. The recovery runs start once the generator's run has started its idle bench, and that run ends with its planted fault's open loop (480 s). `.ci/run` prints each bench's CPU and elapsed time at its end.
+The system bench now powers the generator up from 0 V and raises EN 0.3 us later, because its operating point with VDD up did not converge at sf with the redrawn pump (Design failures, section 4.13). The divider, rhigh with 4.5 pF at its tap, is still settling then, so in this bench the loop regulates about 20 mV higher than after a start from a settled operating point: on commit b73cf05, with EN at 20 ns and the memory cycle at 0.7 us, the same cells gave a regulated minimum of 1.1779 to 1.1824 V and a maximum of 1.2055 to 1.2198 V at tt, slow, fast and fs (its run at sf did not start).
+
+The wake bench also prints the pump's own figures, on the extracted pump. The net current out of the pump at VPP = VDD, its VPP-side drivers included, is 156 uA at tt and 55 uA (slow) to 296 uA (fs). The output-gate peak is 2.47 to 2.65 V and the input-gate peak 2.33 to 2.78 V, inside the 3.3 V rating. Two pump figures are still open, and are read on the pump's schematic by the charge bench (`make charge`), because the extracted netlist names no device whose channel current could be read: the charge returned from VPP through the output switches, 26.0 % at slow against 1 %, and the refill of the flying node, 45.8 mV short of VDD at slow against 30 mV (signoff/pending gives the runs; design review, R12 and R13).
+
+The same run took about 65 minutes of wall time on 8 cores. Its ngspice runs were charged far more than the 9000 s budget of the design review (R24): before the idle and efficiency runs ended, `lilvpp.cputime` summed 14808 s, with the five recovery runs at 1202 to 1356 s each, the system bench at 4577 s for five corners and each open loop near 1450 s, as nine to sixteen runs shared the eight cores. The budget is listed as open in `signoff/pending`. `.ci/run` prints each bench's CPU and elapsed time at its end.
 
 ![VPP in the system bench at tt](doc/figures/system_vpp.png)
 
@@ -82,7 +96,7 @@ The same run took 2296 s of wall time on 8 cores, within the 45 minutes set for 
 
 ![The drawn pump](doc/figures/pump_layout.png)
 
-The first plot shows the wake from VPP = VDD into the band and the refresh events in regulation, and the second the wordline on VPP during the write, the match (MATCH high) and the one-bit mismatch (matchline discharged). Both were drawn by `python -m lilvpp.plots` from the system bench's waveforms at tt of `.ci/run` on commit b705722, before the redesign, and were not drawn again. The third is the layout of the pump, drawn by `make layout`, with branch A on the left and branch B mirrored on the right.
+The first plot shows the power-up, the wake into the band and the refresh events in regulation, and the second the wordline on VPP during the write, the match (MATCH high) and the one-bit mismatch (matchline discharged). Both were drawn by `python -m lilvpp.plots` from the system bench's waveforms at tt of `make` on a fresh clone of commit 461f6fc. The third is the layout of the pump, drawn by `make picture`, with branch A on the left and branch B mirrored on the right.
 
 ## 5 Use
 

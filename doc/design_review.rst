@@ -195,4 +195,4 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - CI time
      - The wake bench runs at reltol 1e-3 (0.4317 us against 0.4307 us at slow), the recovery bench's load pulse comes 0.57 us after band entry at slow instead of 2 us, the system bench writes and searches before its load steps and ends at 0.95 us instead of 1.41 us, and the planted clk4ph fault is aimed at the short timing bench instead of the open loop. The new stress bench runs at reltol 1e-3.
      - ``.ci/run`` prints each bench's CPU time and the charged total against a budget of 9000 s
-     - Open. The same run charged 14808 s before its idle and efficiency runs ended, against 9000 s. Nine to sixteen runs shared the eight cores, and the recovery runs took 1202 to 1356 s each on the redrawn pump. The idle bench passed signoff's 30-minute time-out in that run, so the long benches now have 60 minutes.
+     - Open. The same run took 3582 s of wall time and was charged 23397 s, against 9000 s. Nine to sixteen runs shared the eight cores, and the recovery runs took 1202 to 1356 s each on the redrawn pump. The idle bench passed signoff's 30-minute time-out in that run, so the long benches now have 60 minutes.

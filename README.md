@@ -88,7 +88,7 @@ The system bench now powers the generator up from 0 V and raises EN 0.3 us later
 
 The wake bench also prints the pump's own figures, on the extracted pump. The net current out of the pump at VPP = VDD, its VPP-side drivers included, is 156 uA at tt and 55 uA (slow) to 296 uA (fs). The output-gate peak is 2.47 to 2.65 V and the input-gate peak 2.33 to 2.78 V, inside the 3.3 V rating. Two pump figures are still open, and are read on the pump's schematic by the charge bench (`make charge`), because the extracted netlist names no device whose channel current could be read: the charge returned from VPP through the output switches, 26.0 % at slow against 1 %, and the refill of the flying node, 45.8 mV short of VDD at slow against 30 mV (signoff/pending gives the runs; design review, R12 and R13).
 
-The same run took about 65 minutes of wall time on 8 cores. Its ngspice runs were charged far more than the 9000 s budget of the design review (R24): before the idle and efficiency runs ended, `lilvpp.cputime` summed 14808 s, with the five recovery runs at 1202 to 1356 s each, the system bench at 4577 s for five corners and each open loop near 1450 s, as nine to sixteen runs shared the eight cores. The budget is listed as open in `signoff/pending`. `.ci/run` prints each bench's CPU and elapsed time at its end.
+The same run took 3582 s of wall time on 8 cores. Its ngspice runs were charged 23397 s by `lilvpp.cputime` (CPU time, or elapsed time where a run printed no CPU line), far more than the 9000 s budget of the design review (R24), and the idle run, ended by the time-out, printed no time and is not counted in that sum: the five recovery runs took 1202 to 1356 s each, the system bench 4577 s for five corners and each open loop near 1450 s, as nine to sixteen runs shared the eight cores. The budget is listed as open in `signoff/pending`. `.ci/run` prints each bench's CPU and elapsed time at its end.
 
 ![VPP in the system bench at tt](doc/figures/system_vpp.png)
 

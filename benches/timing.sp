@@ -42,9 +42,9 @@ ILOAD vpp 0 50u
 * half period that holds it, so that an edge missing from this event fails the
 * run instead of being taken from the next one. The input-gate reset comes on
 * as late as 11 ns after the CLK rise at slow, and is looked for until 97 ns,
-* before the plate falls. Note that ngspice still prints
-* a number for a min() over a failed measure, and only signoff's check of
-* failed measures that others rest on stops such a figure.
+* before the plate falls. Note that ngspice still prints a number for a min()
+* over a failed measure, and only signoff's check of failed measures that
+* others rest on stops such a figure.
 * The plate's start and end are taken at 0.3 V. While the plate is low, the
 * refill current through its driver's pull-down lifts it by up to 0.21 V
 * (fast; 0.13 V at slow), and a threshold at 0.1 V took that lift for the

@@ -13,9 +13,14 @@ openloop: pump with gating held on at 50 uA
 * Supplies and inputs
 * ==============================================================================
 * Every event fires (UP held high) and the clamp gate is on VPP, as the level
-* shifter holds it with EN high. VPP starts at 1.45 V, near its settled level
-* at the slow corner, and the figure is the level that the averages of the
-* last three 0.4 us windows tend to, with the last window and drift beside it.
+* shifter holds it with EN high. VPP starts at 1.45 V, just above its settled
+* level at the slow corner, and the figure is the level that the averages of
+* the last three 0.25 us windows tend to, with the last window and drift
+* beside it. Over 1.5 us with 0.4 us windows the extracted pump of commit
+* d631302 gave 1.4278 V at slow (drift -1.3 mV/us), and over the first 0.9 us
+* of the same run 1.4274 V (drift -3.3 mV/us). From 1.43 V the flying nodes'
+* first charge pulled VPP down to 1.415 V, and the record then rose towards
+* its level from below.
 VDD  vdd     0 {vdd}
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 RCLK clk_in  clk 1k
@@ -38,12 +43,12 @@ ILOAD vpp 0 pwl(0 0 20n 0 20.1n 50u)
 * ==============================================================================
 .save v(vpp) v(goa) v(gob) i(VDD)
 .ic v(vpp)=1.45
-.tran 0.1n 1.5u
+.tran 0.1n 0.9u
 
-.meas tran gate_peak_a max v(goa) from=1.1u to=1.5u
-.meas tran gate_peak_b max v(gob) from=1.1u to=1.5u
+.meas tran gate_peak_a max v(goa) from=0.5u to=0.9u
+.meas tran gate_peak_b max v(gob) from=0.5u to=0.9u
 .meas tran gate_peak_v param='max(gate_peak_a, gate_peak_b)'
-.meas tran idd_avg     avg i(VDD)         from=1.1u to=1.5u
+.meas tran idd_avg     avg i(VDD)         from=0.5u to=0.9u
 .meas tran idd_ua      param='-idd_avg*1e6'
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second

@@ -19,14 +19,16 @@ recover: return into the band after a clock pause and a load pulse
 * Supplies, clock, enable and reference
 * ==============================================================================
 * EN stays high. VDD rises from 0.1 to 0.3 us with CLK stopped low until
-* 2.6 us, so VPP sits where the 50 uA load and the VPP-low detector leave it
-* without a clock, and the load steps to 500 uA from 3.6 to 4.1 us, which
-* takes VPP far under VDD. VPP is back in the band 0.43 us after the clock
-* restarts at slow, so the pulse finds it regulated. Starting from 0 V also
-* avoids an operating point with VPP above VDD, which did not converge at sf.
+* 1.1 us, so VPP sits where the 50 uA load and the VPP-low detector leave it
+* without a clock (the clamp needs at most 0.37 us after VDD settles, at slow),
+* and the load steps to 500 uA from 1.7 to 2.2 us, which takes VPP far under
+* VDD. VPP is back in the band 0.46 us after the clock restarts at slow, and
+* the pulse pulls it to the clamp's level from wherever it finds it. Starting
+* from 0 V also avoids an operating point with VPP above VDD, which did not
+* converge at sf.
 VDD  vdd     0 pwl(0 0 100n 0 300n {vdd})
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
-VRUN run     0 pwl(0 1 100n 1 100.05n 0 2.6u 0 2.60005u 1)
+VRUN run     0 pwl(0 1 100n 1 100.05n 0 1.1u 0 1.10005u 1)
 ECLK clk_rail 0 vol='v(clk_in)*v(run)'
 RCLK clk_rail clk 1k
 REN  vdd     en 1k
@@ -34,7 +36,7 @@ VREF vref_in 0 {vref}
 RREF vref_in vref 1k
 VSEL sel_in  0 0
 RSEL sel_in  wlsel 1k
-ILOAD vpp 0 pwl(0 50u 3.6u 50u 3.61u 500u 4.1u 500u 4.11u 50u)
+ILOAD vpp 0 pwl(0 50u 1.7u 50u 1.71u 500u 2.2u 500u 2.21u 50u)
 
 XGEN vdd 0 clk en vref wlsel wl vpp lilvpp
 XCWL wl 0 cap_cmim w=4.5u l=4.5u
@@ -43,10 +45,13 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp)
-.tran 0.1n 7u
+.tran 0.1n 5.4u 0 0.5n
 
 * The run stops 0.3 us after VPP passes 1.19 V following the load pulse. A run
-* that never gets there ends at 7 us and prints no recovery time.
+* that never gets there ends at 5.4 us, 3.2 us after the pulse, and prints no
+* recovery time. Steps of up to 0.5 ns, against the 0.1 ns that the print step
+* would set, let the run stride through the pause, and moved the recovery
+* times by 1.4 ns or less at tt.
 * The figure is a band entry time, so the run uses the system bench's
 * reltol of 1e-3.
 .option reltol=1e-3
@@ -58,9 +63,9 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * from /proc (ngspice's own cputime is elapsed time in this build); CI sums
 * both for each bench.
 .control
-stop when time > 4.2u when v(vpp) > 1.19
+stop when time > 2.3u when v(vpp) > 1.19
 run
-if time[length(time)-1] < 6.99u
+if time[length(time)-1] < 5.39u
   let tend = time[length(time)-1] + 300n
   delete all
   stop when time > $&tend

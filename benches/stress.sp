@@ -18,12 +18,13 @@ stress: terminal voltages and junction bias of every pump device
 * ==============================================================================
 * VDD rises from 0 V over 100 ns with EN low and the load on, EN rises at
 * 0.3 us, the generator wakes into the band and regulates, and EN falls at
-* 1.05 us so that the clamp takes VPP back to VDD.
+* 0.9 us so that the clamp takes VPP back to VDD. At slow VPP enters the band
+* 0.42 us after EN, so about nine regulated cycles come before the fall.
 VDD  vdd     0 pwl(0 0 100n {vdd})
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 ECLK clk_rail 0 vol='v(clk_in)*v(vdd)/{vdd}'
 RCLK clk_rail clk 1k
-VEN  en_in   0 pwl(0 0 0.3u 0 0.30005u {vdd} 1.05u {vdd} 1.05005u 0)
+VEN  en_in   0 pwl(0 0 0.3u 0 0.30005u {vdd} 0.9u {vdd} 0.90005u 0)
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
 RREF vref_in vref 1k
@@ -62,12 +63,13 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 * Every node is saved, so no .save line. The stress measure reads the devices
 * of XDRV and XCORE from run.sp and their node voltages from stress.raw.
-* reltol 1e-3, as in the system bench, keeps five corners inside CI's budget.
+* reltol 1e-3, as in the system bench, and steps of up to 0.5 ns, against the
+* 0.1 ns that the print step would set, keep five corners inside CI's budget.
 .option reltol=1e-3
-.tran 0.1n 1.2u
+.tran 0.1n 1.05u 0 0.5n
 
-.meas tran vpp_en_fall_v find v(vpp) at=1.05u
-.meas tran vpp_end_v     find v(vpp) at=1.2u
+.meas tran vpp_en_fall_v find v(vpp) at=0.9u
+.meas tran vpp_end_v     find v(vpp) at=1.05u
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time. The shell line prints this ngspice process's CPU time, read from

@@ -67,4 +67,16 @@ Cw_up   up       0       2f
 .meas tran icmp_ua    param='icmp_avg*1e6'
 .meas tran idiv_ua    param='idiv_avg*1e6'
 .meas tran idiv_vdd_ua param='2*idiv_avg*1e6'
+
+* quit ends the run here. Without it ngspice -b runs the analysis a second
+* time, and every param measure fails on that pass. The shell line prints this
+* ngspice process's CPU time, read from /proc, so that CI charges each sample
+* its CPU time rather than its elapsed time.
+.control
+run
+rusage time totiter
+shell python3 -c "print('ngspice CPU time (seconds)', chr(61), '%.2f' % next((int(f[13]) + int(f[14])) / __import__('os').sysconf('SC_CLK_TCK') for f in [open('/proc/%d/stat' % __import__('os').getppid()).read().split()] for f in [f, open('/proc/%s/stat' % f[3]).read().split()] if f[1] in ['(ngspice)']))"
+quit
+.endc
+
 .end

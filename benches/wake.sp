@@ -18,12 +18,13 @@ wake: enable with VPP at VDD to band entry at 50 uA
 * Supplies, clock, enable and reference
 * ==============================================================================
 * VDD rises over 100 ns with EN low and the load on, so the clamp sets VPP in
-* the transient. EN rises after the wait that the clamp needs at 50 uA.
+* the transient. EN rises at 0.6 us, after the wait that the clamp needs at
+* 50 uA (at most 0.37 us after VDD settles, at slow).
 VDD  vdd     0 pwl(0 0 100n {vdd})
 VCLK clk_in  0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 ECLK clk_rail 0 vol='v(clk_in)*v(vdd)/{vdd}'
 RCLK clk_rail clk 1k
-VEN  en_in   0 pwl(0 0 1u 0 1.00005u {vdd})
+VEN  en_in   0 pwl(0 0 0.6u 0 0.60005u {vdd})
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
 RREF vref_in vref 1k
@@ -63,16 +64,17 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * charge needs the switches' channel currents, which the extracted pump does
 * not name, so the charge bench reads it on the schematic.
 .save v(vpp) i(VIPP) v(fa) v(fb) v(xpump.dpa) v(xpump.dpb) v(goa) v(gob) v(gia) v(gib)
-.tran 0.1n 4.4u
+.tran 0.1n 3.9u 0 0.5n
 
 * The figure is a band entry time, so the run uses the system bench's reltol
 * of 1e-3, which takes half the time of 1e-4 and moves the wake time by less
-* than one nanosecond.
+* than one nanosecond. Steps of up to 0.5 ns, against the 0.1 ns that the
+* print step would set, let the run stride through the wait before EN.
 .option reltol=1e-3
 
-* The run stops 0.6 us after VPP first passes 1.19 V, which leaves the band
+* The run stops 0.3 us after VPP first passes 1.19 V, which leaves the band
 * entry, a run of skipped events and the refills after them in the record. A
-* run that never gets there ends at 4.4 us and prints no wake time.
+* run that never gets there ends at 3.9 us and prints no wake time.
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass.
 * rusage prints the analysis's elapsed time, which batch mode prints only at
@@ -80,10 +82,10 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * from /proc (ngspice's own cputime is elapsed time in this build); CI sums
 * both for each bench.
 .control
-stop when time > 1u when v(vpp) > 1.19
+stop when time > 0.6u when v(vpp) > 1.19
 run
-if time[length(time)-1] < 4.39u
-  let tend = time[length(time)-1] + 600n
+if time[length(time)-1] < 3.89u
+  let tend = time[length(time)-1] + 300n
   delete all
   stop when time > $&tend
   resume

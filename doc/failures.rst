@@ -228,6 +228,12 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.13 System bench without an operating point at sf
    With the redrawn pump, the system bench's operating point with VDD up and EN low did not converge at sf (``.ci/run`` on commit b73cf05; ngspice named the clock input), and its figures at sf were lost. The generator's VDD now rises from 0 V over 20 ns with EN low, and EN rises at 0.3 us. The row keeps a VDD of its own that is up from the start, so every cell holds the state it is given. The memory cycle moved to 0.95 us, after band entry at slow, and the run ends at 1.2 us. The divider is still settling 0.3 us after power-up, so the loop regulates about 20 mV higher in this bench than after a start from a settled operating point.
 
+4.14 Larger time steps stopped at the clock input
+   The print step of 0.1 ns also capped every time step at 0.1 ns, so a bench stepped ten times a nanosecond through a clock pause or a standby where nothing switches. With the cap raised to 1 ns, the recovery bench at tt stopped at 3.11 us with "timestep too small" at the CLK node, which a behavioural source drives as the product of the clock and the pause signal (scratch copy of the bench on commit d631302). With trapezoidal integration and a 0.5 ns cap it stopped the same way at slow at 3.05 us. Gear integration with a 0.5 ns cap ran through, took the recovery run at tt from 1149 s to 819 s of CPU time and moved its figures by 1.4 ns and 0.4 ns, so the long benches now use that cap.
+
+4.15 Open loop started under its level
+   To shorten the open-loop run, VPP was started at 1.43 V, near the settled 1.428 V at slow, instead of 1.45 V. The first events charged the flying nodes from their standby state and pulled VPP down to 1.415 V, and the record then rose towards its level with the same time constant as before, so the last windows still drifted by 9.3 mV/us (``signoff sim`` at slow on the extracted pump). The run starts at 1.45 V again and ends at 0.9 us with 0.25 us windows, and the first 0.9 us of the earlier run gave 1.4274 V against 1.4278 V over 1.5 us.
+
 5 Start-up from 0 V
 --------------------------
 

@@ -36,10 +36,9 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 * VPP is in the band 0.15 us after EN at tt, and the average runs over the
-* whole cycles from 0.5 us. Steps of up to 0.5 ns, against the 0.1 ns that the
-* print step would set, shorten the run.
+* whole cycles from 0.5 us.
 .save v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
-.tran 0.1n 1.3u 0 0.5n
+.tran 0.1n 1.3u
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second
 * time, and every param measure fails on that pass.

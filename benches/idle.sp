@@ -46,14 +46,12 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 .save v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
 .ic v(vpp)=1.1785
-.tran 0.1n 6.9u 0 0.5n
+.tran 0.1n 6.9u
 
 * Over 5.0 us the run was the longest of CI: 1265 s at tt on commit f7e0d08,
 * with three other runs beside it. The system bench's reltol of 1e-3 took it to
 * 551 s beside as many and moved the figure from 31.68 to 31.76 uA, with the
-* cycle 1.86 against 1.88 us. Between the comparator's decisions and the
-* refresh bursts, steps of up to 0.5 ns, against the 0.1 ns that the print
-* step would set, shorten it further.
+* cycle 1.86 against 1.88 us.
 .option reltol=1e-3
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second

@@ -45,13 +45,11 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp)
-.tran 0.1n 5.4u 0 0.5n
+.tran 0.1n 5.4u
 
 * The run stops 0.3 us after VPP passes 1.19 V following the load pulse. A run
 * that never gets there ends at 5.4 us, 3.2 us after the pulse, and prints no
-* recovery time. Steps of up to 0.5 ns, against the 0.1 ns that the print step
-* would set, let the run stride through the pause, and moved the recovery
-* times by 1.4 ns or less at tt.
+* recovery time.
 * The figure is a band entry time, so the run uses the system bench's
 * reltol of 1e-3.
 .option reltol=1e-3

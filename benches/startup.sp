@@ -38,13 +38,12 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * Analysis
 * ==============================================================================
 .save v(vpp) v(vdd)
-.tran 0.1n 3.5u 0 0.5n
+.tran 0.1n 3.5u
 
 * The run stops 0.3 us after VPP first passes 1.19 V. A run that never gets
 * there ends at 3.5 us, 3.2 us after VDD settles, and prints no settling time.
 * The figure is a band entry time, so the run uses the system bench's
-* reltol of 1e-3, and steps of up to 0.5 ns against the 0.1 ns that the print
-* step would set.
+* reltol of 1e-3.
 .option reltol=1e-3
 
 * quit ends the run here. Without it ngspice -b runs the analysis a second

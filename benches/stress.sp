@@ -63,10 +63,9 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 * Every node is saved, so no .save line. The stress measure reads the devices
 * of XDRV and XCORE from run.sp and their node voltages from stress.raw.
-* reltol 1e-3, as in the system bench, and steps of up to 0.5 ns, against the
-* 0.1 ns that the print step would set, keep five corners inside CI's budget.
+* reltol 1e-3, as in the system bench, keeps five corners inside CI's budget.
 .option reltol=1e-3
-.tran 0.1n 1.05u 0 0.5n
+.tran 0.1n 1.05u
 
 .meas tran vpp_en_fall_v find v(vpp) at=0.9u
 .meas tran vpp_end_v     find v(vpp) at=1.05u

@@ -64,12 +64,11 @@ XCWL  wl 0 cap_cmim w=4.5u l=4.5u
 * charge needs the switches' channel currents, which the extracted pump does
 * not name, so the charge bench reads it on the schematic.
 .save v(vpp) i(VIPP) v(fa) v(fb) v(xpump.dpa) v(xpump.dpb) v(goa) v(gob) v(gia) v(gib)
-.tran 0.1n 3.9u 0 0.5n
+.tran 0.1n 3.9u
 
 * The figure is a band entry time, so the run uses the system bench's reltol
 * of 1e-3, which takes half the time of 1e-4 and moves the wake time by less
-* than one nanosecond. Steps of up to 0.5 ns, against the 0.1 ns that the
-* print step would set, let the run stride through the wait before EN.
+* than one nanosecond.
 .option reltol=1e-3
 
 * The run stops 0.3 us after VPP first passes 1.19 V, which leaves the band

@@ -154,7 +154,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    - A peak holder charged from GO during the kick through a 1 um PMOS gated by the inverse of RC, with an NMOS from VDD for the first charge, 0.2 pF from the plate and 60 fF from the kick: each kick fall and plate fall coupled the well down while the PMOS still conducted into GO, and F and GO rose 0.25 and 0.39 V above it in regulation, 0.71 and 0.82 V in the first events.
    - The same with a 2 um charging PMOS, a skewed inverter and 100 fF from the kick: the inverter output was coupled below VSS at the kick fall and the well emptied into GO, 0.55 and 0.63 V forward.
 
-   GO's lag on the plate rise also keeps the open-loop gate peak at fast at 3.13 V, so a tie fast enough to remove it would push GO towards F plus 0.83 VPP, about 3.4 V in open loop at fast, past the 3.3 V rating. The fault stays open.
+   GO's lag on the plate rise also keeps the open-loop gate peak at fast at 3.13 V, so a tie fast enough to remove it would push GO towards F plus 0.83 VPP, about 3.4 V in open loop at fast, past the 3.3 V rating. The fault stays open. The charge that GO takes from F on each plate rise, about 0.9 pC, has to cross XMRO's channel, and the drop across that channel is the forward bias of its p+ at F. Holding it under 0.3 V with the 0.6 ns plate edge needs a tie of about 200 ohm, a device near 60 um whose gate the inverter supplied from GO can't drive, or an edge about three times slower, for which the 4 ns window at slow has no room. A well node held at the higher of F and GO must follow GO's kick as well, and its capacitance then comes off the kick's ratio.
 
 3.30 Clamp well on a rail
    With XMCD's n-well on VDD, the gate edge at enable charged the clamp's middle node CM above VPP and nothing discharged it at -40 C, so CM sat 0.49 V above VDD in regulation at slow with XMCD's drain forward-biased, and XMCP's source junction reached 0.65 V during the VDD ramp with its well on VPP. Both devices now share one n-well on CM, so no p+ area sits above its well in regulation. During the VDD ramp at slow XMCD's source is 0.29 V above the well.
@@ -164,6 +164,9 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 
 3.32 Precharge source of the 2VDD kick forward during the VDD ramp (three attempts)
    At slow nothing in the kick driver's chain works until the plate logic settles near 0.63 V of VDD, and until then ST follows the boost plate at 0.38 of VDD, so the VDD source of the precharge PMOS XMP is 0.62 V forward into its n-well on ST (0.29 V at fast). Holding PG at VSS from the start (a scratch circuit with an ideal pull-down) still left 0.27 V, and diode-connected lv devices from VDD to ST left 0.51 to 0.54 V, so a PG pull-down alone cannot mend it. Three attempts gave XMP an n-well of its own (WP) on a 200 kohm rhigh to VDD with an sg13_hv PMOS from ST to WP (stress bench, schematic, slow and fast). All three kept the ramp within 0.1 V, but WP fell behind ST on the 3 V/ns plate edge: 0.34 and 0.35 V with a 2 um PMOS gated by PQ, 0.33 and 0.34 V gated by MG, and 0.42 and 0.41 V with an 8 um PMOS, whose gate-to-body capacitance pulled WP down with MG. None was kept. A plate that rests at a defined level while VDD ramps may remove the cause.
+
+3.33 Input-gate reset path in pump_drv (two attempts, not kept)
+   After the three clk4ph changes of section 3.28, the reset path itself was changed on the schematic (timing bench with ``--schematic`` at every corner). KL's pull-up became an lv PMOS gated by A2, so that KL rises as K passes the threshold of the hv NMOS that holds it low, instead of through an hv PMOS gated by K that barely turns on at slow, and the delay element and the J inverter took long NMOS. The input-gate reset then came on before the plate rose at every corner, but by 0.526 ns (slow), 0.592 ns (sf), 0.463 ns (tt), 0.304 ns (fs) and 0.345 ns (fast), and XPRI's drain junction at wake rose from 0.293 V to 0.322 V at slow. The 2VDD kick falls only 0.86 ns (fast), 1.03 ns (fs) and 1.18 ns (tt) before the plate rises, so two gaps of 0.5 ns leave no room for the 0.2 ns by which any delay stage spreads from fast to fs and tt. A faster kick fall on top (XMD 162 um driven by six inverters, XPG 16 um) met every gap at every corner (0.505 ns at fast), but the sharper MG edge coupled K 0.36 V below VSS through XMD's gate-drain capacitance, which put XBJA's lv PMOS at 1.57 V and three junctions above 0.3 V at fast. Neither was kept. The gap needs about 0.3 ns more between the kick's fall and the plate's rise at fast, fs and tt from clk4ph, without taking it from the window at slow.
 
 6 Layout
 --------
@@ -229,7 +232,7 @@ Each failure below was met in simulation on the schematic. The cause and the fix
    With the redrawn pump, the system bench's operating point with VDD up and EN low did not converge at sf (``.ci/run`` on commit b73cf05; ngspice named the clock input), and its figures at sf were lost. The generator's VDD now rises from 0 V over 20 ns with EN low, and EN rises at 0.3 us. The row keeps a VDD of its own that is up from the start, so every cell holds the state it is given. The memory cycle moved to 0.95 us, after band entry at slow, and the run ends at 1.2 us. The divider is still settling 0.3 us after power-up, so the loop regulates about 20 mV higher in this bench than after a start from a settled operating point.
 
 4.14 Larger time steps stopped at the clock input
-   The print step of 0.1 ns also capped every time step at 0.1 ns, so a bench stepped ten times a nanosecond through a clock pause or a standby where nothing switches. With the cap raised to 1 ns, the recovery bench at tt stopped at 3.11 us with "timestep too small" at the CLK node, which a behavioural source drives as the product of the clock and the pause signal (scratch copy of the bench on commit d631302). With trapezoidal integration and a 0.5 ns cap it stopped the same way at slow at 3.05 us. Gear integration with a 0.5 ns cap ran through, took the recovery run at tt from 1149 s to 819 s of CPU time and moved its figures by 1.4 ns and 0.4 ns, so the long benches now use that cap.
+   The print step of 0.1 ns also caps every time step at 0.1 ns, so a bench steps ten times a nanosecond through a clock pause or a standby where nothing switches. With the cap raised to 1 ns, the recovery bench at tt stopped at 3.11 us with "timestep too small" at the CLK node, which a behavioural source drives as the product of the clock and the pause signal (scratch copy of the bench on commit d631302). With trapezoidal integration and a 0.5 ns cap it stopped the same way at slow at 3.05 us. Gear integration with a 0.5 ns cap ran the recovery bench through at tt, slow and fast, took its run at tt from 1149 s to 819 s of CPU time and moved its figures by 1.4 ns and 0.4 ns, and ran the wake, start-up and system benches through at slow. It then stopped the wake bench at fast at 0.80 us and the system bench at sf at 19.6 ns, both at the CLK node, and trial versions of pump_drv (section 3.33) stopped the wake bench at slow and the stress bench at fast the same way. No bench keeps the larger cap. The recovery bench's pause and the wake bench's wait before EN were shortened instead.
 
 4.15 Open loop started under its level
    To shorten the open-loop run, VPP was started at 1.43 V, near the settled 1.428 V at slow, instead of 1.45 V. The first events charged the flying nodes from their standby state and pulled VPP down to 1.415 V, and the record then rose towards its level with the same time constant as before, so the last windows still drifted by 9.3 mV/us (``signoff sim`` at slow on the extracted pump). The run starts at 1.45 V again and ends at 0.9 us with 0.25 us windows, and the first 0.9 us of the earlier run gave 1.4274 V against 1.4278 V over 1.5 us.

@@ -52,10 +52,6 @@ ILOAD vpp 0 50u
 .save v(xpump.kia) v(xpump.ria) v(xpump.dpa) v(xpump.roa) v(xpump.koa)
 .tran 0.1n 110n
 
-* The gaps are read to tens of picoseconds against 0.5 ns, so the run uses the
-* system bench's reltol of 1e-3.
-.option reltol=1e-3
-
 .meas tran kick_in_fall  when v(xpump.kia)=0.2  fall=1 from=82n to=92n
 .meas tran reset_in_on   when v(xpump.ria)=0.6  rise=1 from=82n to=97n
 .meas tran plate_rise    when v(xpump.dpa)=0.3  rise=1 from=82n to=92n

@@ -169,7 +169,7 @@ The landed design with the drawn pump was run at every corner and on altered cop
    * - R20
      - The drain of the output-gate reset PMOS XMRO at the flying node was forward-biased into its n-well on the gate by 1.02 V at fast on every plate rise, about 41 fC a rise: substrate injection beside the n+ switches. The gate also lagged the flying node on the plate fall, so the output switch returned charge from VPP.
      - Latch-up trigger on every event
-     - None found. Three wells of XMRO's own, held at or above both the flying node and the gate, failed on the schematic, because the well must hold the gate's peak between events without losing a threshold (Design failures, section 3.29). The sg13_hv pull-down XMND at its rated length raised the returned charge at slow from 21.3 to 26.0 % (section 3.31).
+     - None found. Three wells of XMRO's own, held at or above both the flying node and the gate, failed on the schematic, because the well must hold the gate's peak between events without losing a threshold (Design failures, section 3.29). The gate's charge on each plate rise crosses XMRO's channel, so a tie with under 0.3 V of drop needs about 200 ohm or a plate edge three times slower than the window at slow allows (same section). The sg13_hv pull-down XMND at its rated length raised the returned charge at slow from 21.3 to 26.0 % (section 3.31).
      - stress bench at every corner (row junction); charge bench (make charge)
      - Open. XMRO's drain is 0.96 V (tt) to 1.23 V (slow) forward into its well on every plate rise (same run). The returned charge at slow is 26.0 % (charge bench, schematic, working tree of commit efecc52).
    * - R21
@@ -181,7 +181,7 @@ The landed design with the drawn pump was run at every corner and on altered cop
    * - R22
      - The recovery and timing benches were kept out of the sign-off run under a 'tool:' reason, but signoff runs and judges a project's own rows at every corner. Recovery was held by a stand-in script in ``.ci/run``, and timing by nothing.
      - Checks missing from the sign-off
-     - Own rows recover_clock, recover_load, timing_gap and timing_window in the generator's configuration, judged at every corner. The stand-in script and its test were removed. The timing bench's plate-rise measure no longer takes the refill bump on the plate node. The input kick's release comes from a tap at half of clk4ph's first delay element, and the output-gate reset control's pull-up is 0.8 um (sections 3.27 and 4.10). The input-gate reset still comes on after the plate rises at every corner (section 3.28), so the row of all gaps stays open, and a row of the output switch's own gaps (timing_output_gap) holds the sequence that the planted clk4ph fault breaks.
+     - Own rows recover_clock, recover_load, timing_gap and timing_window in the generator's configuration, judged at every corner. The stand-in script and its test were removed. The timing bench's plate-rise measure no longer takes the refill bump on the plate node. The input kick's release comes from a tap at half of clk4ph's first delay element, and the output-gate reset control's pull-up is 0.8 um (sections 3.27 and 4.10). The input-gate reset still comes on after the plate rises at every corner (section 3.28). Two changes of pump_drv's reset path brought it before the plate rise at every corner on the schematic, but by less than 0.5 ns at tt, fs and fast, as the kick falls only 0.86 ns before the plate rises at fast, and the faster kick fall that met every gap put an lv PMOS at 1.57 V (section 3.33). Neither was kept, so the row of all gaps stays open, and a row of the output switch's own gaps (timing_output_gap) holds the sequence that the planted clk4ph fault breaks.
      - signoff run of the generator's configuration
      - Recovery met at every corner: 0.0871 to 0.4620 us after the clock pause and 0.0487 to 0.4316 us after the load pulse. Timing: the output switch's smallest gap is 0.5133 ns (fast) and the window 4.0332 ns (slow), met; the smallest gap of all is -5.3150 ns (slow) to -0.7252 ns (fast), the input-gate reset after the plate rise, open with three attempts (``.ci/run`` on a clean clone of commit 461f6fc, extracted pump).
    * - R23
@@ -193,6 +193,6 @@ The landed design with the drawn pump was run at every corner and on altered cop
    * - R24
      - CI used 12834 s of ngspice CPU time on 8 cores before the model, logic and flow benches, and a machine may have 2 cores within the 120-minute limit.
      - CI time
-     - The wake bench runs at reltol 1e-3 (0.4317 us against 0.4307 us at slow), the recovery bench's load pulse comes 0.57 us after band entry at slow instead of 2 us, the system bench writes and searches before its load steps and ends at 0.95 us instead of 1.41 us, and the planted clk4ph fault is aimed at the short timing bench instead of the open loop. The new stress bench runs at reltol 1e-3.
+     - The wake bench runs at reltol 1e-3 (0.4317 us against 0.4307 us at slow), the recovery bench's load pulse comes 0.57 us after band entry at slow instead of 2 us, the system bench writes and searches before its load steps and ends at 0.95 us instead of 1.41 us, and the planted clk4ph fault is aimed at the short timing bench instead of the open loop. The new stress bench runs at reltol 1e-3. Then the recovery bench's clock pause became 1.0 us instead of 2.5 us and its load pulse comes 0.6 us after the restart, the wake bench raises EN at 0.6 us instead of 1 us and stops 0.3 us after band entry instead of 0.6 us, the stress bench drops EN at 0.9 us, the efficiency bench averages from 0.5 us and ends at 1.3 us, the open loop runs 0.9 us with 0.25 us windows, and each trip sample prints its CPU time. A larger time-step cap, trapezoidal integration, reltol 1e-3 on the timing bench and fewer simulations at once were tried and not kept (Design failures, sections 4.14, 4.16 and 4.17).
      - ``.ci/run`` prints each bench's CPU time and the charged total against a budget of 9000 s
-     - Open. The same run took 3582 s of wall time and was charged 23397 s, against 9000 s. Nine to sixteen runs shared the eight cores, and the recovery runs took 1202 to 1356 s each on the redrawn pump. The idle bench passed signoff's 30-minute time-out in that run, so the long benches now have 60 minutes.
+     - Open. ``.ci/run`` on a clean clone of commit 461f6fc took 3582 s of wall time and was charged 23397 s without the idle run, against 9000 s. On a clean clone of commit 3731ddb, with at most eight simulations at once, it took 5399 s and was charged 29079 s with the idle run (2714 s), as the same decks cost more CPU time in that run: the system bench 6957 s against 4577 s, the start-up bench 2166 s against 1672 s. The shortened benches took less where their runs were comparable: the two open loops 1289 s and 1380 s over 0.9 us, against about 1450 s each over 1.5 us, and the recovery bench 5965 s against 6297 s. The CPU time of a run depends on what shares the machine with it, so the budget stays open in ``signoff/pending``.

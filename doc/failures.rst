@@ -237,6 +237,12 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 4.15 Open loop started under its level
    To shorten the open-loop run, VPP was started at 1.43 V, near the settled 1.428 V at slow, instead of 1.45 V. The first events charged the flying nodes from their standby state and pulled VPP down to 1.415 V, and the record then rose towards its level with the same time constant as before, so the last windows still drifted by 9.3 mV/us (``signoff sim`` at slow on the extracted pump). The run starts at 1.45 V again and ends at 0.9 us with 0.25 us windows, and the first 0.9 us of the earlier run gave 1.4274 V against 1.4278 V over 1.5 us.
 
+4.16 Transfer window under its limit at reltol 1e-3
+   At the system bench's reltol of 1e-3, the timing bench moved the output kick's window at slow from 4.0332 ns to 3.9445 ns, under its 4 ns limit, and its other figures by up to 54 ps (``.ci/run`` on a clean clone of commit 3731ddb, extracted pump). It saved about 15 s a run, so the bench is back at the sign-off options' reltol of 1e-4. The pump's schematic gives 3.939 ns at slow at 1e-4 (``signoff sim`` with ``--schematic`` on commit d631302), so the window at slow is met by 33 ps on the extracted pump only.
+
+4.17 Fewer simulations at once charged more
+   To keep more simulations than cores from inflating each run's CPU time, ``.ci/run`` gave the drawn pump's run two cores and the generator's run six. On a clean clone of commit 3731ddb the generator's run then took 5252 s and the whole of CI 5399 s, against 3582 s on commit 461f6fc, and the unchanged system and start-up benches were charged 6957 s and 2166 s against 4577 s and 1672 s on commit 461f6fc. The per-iteration cost of a run follows the load on the whole machine, which the limit did not lower, so both runs again use every core.
+
 5 Start-up from 0 V
 --------------------------
 

@@ -183,7 +183,7 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - Checks missing from the sign-off
      - Own rows recover_clock, recover_load, timing_gap and timing_window in the generator's configuration, judged at every corner. The stand-in script and its test were removed. The timing bench's plate-rise measure no longer takes the refill bump on the plate node. The input kick's release comes from a tap at half of clk4ph's first delay element, and the output-gate reset control's pull-up is 0.8 um (sections 3.27 and 4.10). The input-gate reset still comes on after the plate rises at every corner (section 3.28). Two changes of pump_drv's reset path brought it before the plate rise at every corner on the schematic, but by less than 0.5 ns at tt, fs and fast, as the kick falls only 0.86 ns before the plate rises at fast, and the faster kick fall that met every gap put an lv PMOS at 1.57 V (section 3.33). Neither was kept, so the row of all gaps stays open, and a row of the output switch's own gaps (timing_output_gap) holds the sequence that the planted clk4ph fault breaks.
      - signoff run of the generator's configuration
-     - Recovery met at every corner: 0.0871 to 0.4620 us after the clock pause and 0.0487 to 0.4316 us after the load pulse. Timing: the output switch's smallest gap is 0.5133 ns (fast) and the window 4.0332 ns (slow), met; the smallest gap of all is -5.3150 ns (slow) to -0.7252 ns (fast), the input-gate reset after the plate rise, open with three attempts (``.ci/run`` on a clean clone of commit 461f6fc, extracted pump).
+     - Recovery met at every corner: 0.0871 to 0.4620 us after the clock pause and 0.0487 to 0.4316 us after the load pulse (commit 461f6fc), and 0.0863 to 0.4315 us after the shorter 1.0 us pause and 0.0766 to 0.4317 us after the pulse on commit 3731ddb. Timing: the output switch's smallest gap is 0.5133 ns (fast) and the window 4.0332 ns (slow), met; the smallest gap of all is -5.3150 ns (slow) to -0.7252 ns (fast), the input-gate reset after the plate rise, open with three attempts (``.ci/run`` on a clean clone of commit 461f6fc, extracted pump).
    * - R23
      - ``make`` on a fresh clone stopped in the layout script, as the kit's Python had no gdstk, and every simulation target rewrote the committed layout picture.
      - Set-up

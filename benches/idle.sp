@@ -26,10 +26,12 @@ RCLK clk_in  clk 1k
 * flying nodes for the first time and overshoots, so the figure is taken over
 * the whole cycles that start with the next refresh: with no load VPP falls
 * about 7.5 mV/us and one event of the 5 pF pump lifts it by about 14 mV, so
-* at tt refreshes start at about 2.9, 4.8 and 6.6 us. The run holds two whole
-* cycles, so that the supply measure prints the drift from the first to the
-* second beside the figure. The operating point of the extracted pump did not
-* converge with EN already high.
+* at tt refreshes started at about 2.9, 4.8 and 6.6 us before the pump was
+* redrawn, and the run held two whole cycles, so that the supply measure
+* printed the drift from the first to the second beside the figure. With the
+* redrawn pump (.ci/run on commit 3731ddb) it holds one whole cycle of
+* 1.74 us, and prints no drift. The operating point of the extracted pump did
+* not converge with EN already high.
 VEN  en_in   0 pwl(0 0 2n 0 2.05n {vdd})
 REN  en_in   en 1k
 VREF vref_in 0 {vref}

@@ -13,7 +13,7 @@ SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
 SETUP      := build/setup.stamp
 PIP        := -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup system figures tables sim test signoff trip-vref0 trip200 crossings charge stress layout picture clean
+.PHONY: all setup system figures tables sim test signoff trip-vref0 trip200 crossings charge stress layout picture model ctrl flow clean
 
 # Whole circuit at one corner, then its plots
 all: figures
@@ -84,6 +84,19 @@ charge: layout
 # Device stress on the pump's schematic at every corner
 stress: layout
 	signoff sim $(CONFIG) stress --corner tt,slow,fast,sf,fs -j 5 --out build/signoff/stress
+
+# Model bench at typical and both extremes: block runs, fit, model and
+# transistor wake
+model: layout
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 2 --out build/signoff/model
+
+# READY and FAULT logic: bench around the model and reset test, then the
+# OpenROAD flow
+ctrl:
+	signoff sim $(CONFIG) ctrl --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 clean:
 	rm -rf build

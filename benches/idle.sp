@@ -24,14 +24,11 @@ RCLK clk_in  clk 1k
 * Enabled at 2 ns with VPP near the trip at tt, so that the run spends its
 * time on refresh cycles and not on the wake. The first burst refills both
 * flying nodes for the first time and overshoots, so the figure is taken over
-* the whole cycles that start with the next refresh: with no load VPP falls
-* about 7.5 mV/us and one event of the 5 pF pump lifts it by about 14 mV, so
-* at tt refreshes started at about 2.9, 4.8 and 6.6 us before the pump was
-* redrawn, and the run held two whole cycles, so that the supply measure
-* printed the drift from the first to the second beside the figure. With the
-* redrawn pump (.ci/run on commit 3731ddb) it holds one whole cycle of
-* 1.74 us, and prints no drift. The operating point of the extracted pump did
-* not converge with EN already high.
+* the whole cycles that start with the next refresh. With the drawn pump a
+* cycle lasts about 1.74 us at tt, and 9.4 us holds two whole cycles, so the
+* supply measure prints the drift from the first to the second beside the
+* figure. The operating point of the extracted pump did not converge with EN
+* already high.
 VEN  en_in   0 pwl(0 0 2n 0 2.05n {vdd})
 REN  en_in   en 1k
 VREF vref_in 0 {vref}
@@ -48,7 +45,7 @@ XCWL wl 0 cap_cmim w=4.5u l=4.5u
 * ==============================================================================
 .save v(vpp) i(VDD) v(xgen.xpump.dpa) v(xgen.xpump.dpb)
 .ic v(vpp)=1.1785
-.tran 0.1n 6.9u
+.tran 0.1n 9.4u
 
 * Over 5.0 us the run was the longest of CI: 1265 s at tt on commit f7e0d08,
 * with three other runs beside it. The system bench's reltol of 1e-3 took it to

@@ -13,7 +13,7 @@ SYSTEM_RUN := build/signoff/lilvpp.sim.system/spec/system/$(CORNER)
 SETUP      := build/setup.stamp
 PIP        := -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup system figures tables sim test signoff trip-vref0 trip200 crossings charge stress layout picture model ctrl flow clean
+.PHONY: all setup system figures tables sim test signoff trip-vref0 trip200 crossings charge stress layout picture model ctrl flow records records-load records-steps wmargin-sf datasheet-figures clean
 
 # Whole circuit at one corner, then its plots
 all: figures
@@ -97,6 +97,45 @@ ctrl:
 
 flow:
 	signoff sim $(CONFIG) flow --corner tt
+
+# Long records of the model in Icarus, outside CI. PARAMS may name a
+# model_params.txt of the model bench; without it the model takes its own
+# defaults, the fit at tt. Each record exits 1 on a figure outside the band,
+# after writing its outputs.
+RECORDS := build/records
+PARAMS  ?=
+RECORD_PARAMS := $(if $(PARAMS),--params $(PARAMS))
+
+records: records-load records-steps
+
+records-load: $(SETUP)
+	$(PYTHON) -m lilvpp.records load --out $(RECORDS)/load $(RECORD_PARAMS)
+
+records-steps: $(SETUP)
+	$(PYTHON) -m lilvpp.records steps --out $(RECORDS)/steps $(RECORD_PARAMS)
+
+# Write margin at sf for the datasheet's margin curve, outside CI
+WMARGIN_SF := build/signoff/wmargin_sf
+
+wmargin-sf: layout
+	signoff sim $(CONFIG) wmargin --corner sf --samples 50 -j 1 --out $(WMARGIN_SF)
+
+# Datasheet curves from kept runs. CI_SPEC is the generator's spec folder of a
+# whole sign-off run, and CI_SOURCE names that run in the captions.
+CI_SPEC   ?= build/signoff/lilvpp/spec
+CI_SOURCE ?= .ci/run on a clean clone of commit 3731ddb, extracted pump
+MODEL_SOURCE ?= Model records, python3 -m lilvpp.records load, the model's defaults (fit at tt).
+
+datasheet-figures: $(SETUP)
+	$(PYTHON) -m lilvpp.datasheet wake doc/figures/wake_corners.png --run tt=$(CI_SPEC)/wake/tt \
+	    --run slow=$(CI_SPEC)/wake/slow --run fast=$(CI_SPEC)/wake/fast --source "Wake bench in $(CI_SOURCE)."
+	$(PYTHON) -m lilvpp.datasheet trip doc/figures/trip200.png $(TRIP200) \
+	    --source "signoff sim $(CONFIG) trip --corner slow --samples 200 -j 2, schematic."
+	$(PYTHON) -m lilvpp.datasheet wmargin doc/figures/wmargin_curve.png --run slow=$(CI_SPEC)/wmargin \
+	    --run sf=$(WMARGIN_SF)/spec/wmargin --source "wmargin bench, slow in $(CI_SOURCE), sf by make wmargin-sf, schematic."
+	$(PYTHON) -m lilvpp.datasheet load doc/figures/model_load.png tt=$(RECORDS)/load/load.csv --source "$(MODEL_SOURCE)"
+	$(PYTHON) -m lilvpp.datasheet efficiency doc/figures/model_efficiency.png tt=$(RECORDS)/load/load.csv \
+	    --mark 50u=29.272 --source "$(MODEL_SOURCE) Point: efficiency bench at tt in $(CI_SOURCE)."
 
 clean:
 	rm -rf build

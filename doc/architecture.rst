@@ -37,6 +37,9 @@ The first cut met function and wake at every corner, but the review of the lande
 1.9 Probe ports of the pump
    The flying nodes and both switch gates of each branch are ports of the pump cell (FA, FB, GOA, GOB, GIA, GIB). They connect to nothing outside it, and let one bench read them in the schematic and the extracted netlist alike.
 
+1.10 Reset input of vpp_ctrl
+   vpp_ctrl has a reset input, RST_N, that the port list of the plan does not have. It is asserted at once and released on a CLK edge through two flops, so READY and FAULT are defined from power-up before CLK runs, and the reset test has a state to check. EN and UP each enter through a two-flop synchroniser, and skips count only once EN has been seen high for two periods (design review, R25).
+
 2 Budgets that change
 ---------------------
 

@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added R9. R10 records a start-up failure found in simulation, and the change to the plan that it needs. Each finding is listed in the table below with its failing case, its severity, the fix taken, the bench or test that covers it and its result so far. Results name the run that made them and are from the schematic at the corner given.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added R9. R10 records a start-up failure found in simulation, and the change to the plan that it needs. R25 to R28 come from the review of the third stage (the model, vpp_ctrl and its flow) and from its first simulations. Each finding is listed in the table below with its failing case, its severity, the fix taken, the bench or test that covers it and its result so far. Results name the run that made them and are from the schematic at the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +196,27 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - The wake bench runs at reltol 1e-3 (0.4317 us against 0.4307 us at slow), the recovery bench's load pulse comes 0.57 us after band entry at slow instead of 2 us, the system bench writes and searches before its load steps and ends at 0.95 us instead of 1.41 us, and the planted clk4ph fault is aimed at the short timing bench instead of the open loop. The new stress bench runs at reltol 1e-3. Then the recovery bench's clock pause became 1.0 us instead of 2.5 us and its load pulse comes 0.6 us after the restart, the wake bench raises EN at 0.6 us instead of 1 us and stops 0.3 us after band entry instead of 0.6 us, the stress bench drops EN at 0.9 us, the efficiency bench averages from 0.5 us and ends at 1.3 us, the open loop runs 0.9 us with 0.25 us windows, and each trip sample prints its CPU time. A larger time-step cap, trapezoidal integration, reltol 1e-3 on the timing bench and fewer simulations at once were tried and not kept (Design failures, sections 4.14, 4.16 and 4.17).
      - ``.ci/run`` prints each bench's CPU time and the charged total against a budget of 9000 s
      - Open. ``.ci/run`` on a clean clone of commit 461f6fc took 3582 s of wall time and was charged 23397 s without the idle run, against 9000 s. On a clean clone of commit 3731ddb, with at most eight simulations at once, it took 5399 s and was charged 29079 s with the idle run (2714 s), as the same decks cost more CPU time in that run: the system bench 6957 s against 4577 s, the start-up bench 2166 s against 1672 s. The shortened benches took less where their runs were comparable: the two open loops 1289 s and 1380 s over 0.9 us, against about 1450 s each over 1.5 us, and the recovery bench 5965 s against 6297 s. The CPU time of a run depends on what shares the machine with it, so the budget stays open in ``signoff/pending``.
+   * - R25
+     - The comparator's latch holds its last decision while EN is low. After EN is toggled in regulation, the first decision that vpp_ctrl sees in the new wake is the skip of the last regulation, so READY rises with VPP near VDD.
+     - Wrong READY
+     - vpp_ctrl counts skips only after the synchronised EN has been high for two periods (Design failures, section 6.1).
+     - ctrl bench: EN toggled in regulation and during a wake, VPP in the band whenever READY is high
+     - Met. ``ctrl.failures`` is 0, and READY rises 11 to 12 periods after EN with VPP at 1.196 V (model at its tt parameters, ``signoff sim signoff/lilvpp.toml ctrl`` on commit a31c0e2 with the 50 uA step held 1500 periods). The first version counted 2 failures.
+   * - R26
+     - vpp_ctrl samples UP once a period, at the rising edge, so it sees branch A's decisions only. A load that takes one event a period can lock into A firing and B skipping, and FAULT then sets after 1024 periods with VPP in the band.
+     - False FAULT
+     - None. One event lifts VPP by 12.6 mV at tt and 6.4 mV at slow at 1.20 V (the model bench's fitted charge over its fitted reservoir), so the lock needs 127 uA at tt and 71 uA at slow, beyond the 50 uA of the specification. At 50 uA the pump fires about one slot in five at tt and one in three at slow, so branch A's slots see skips. Above those loads FAULT reports an overload, which is its purpose.
+     - ctrl bench: 50 uA held for 1500 periods, longer than the FAULT count
+     - Met at the model's tt parameters: READY stays high and FAULT low (``signoff sim signoff/lilvpp.toml ctrl`` on commit a31c0e2). The lock itself was not run in the model.
+   * - R27
+     - The plan takes the loop latency as one event. The model bench's block runs give 7.26 ns from a CLK edge to the comparator clock and 5.19 ns more to the latched decision at slow, 12.45 ns in all, so the decision misses the next edge and the latency there is two events.
+     - VPP highest budget
+     - None. The highest VPP allocation assumed one event of 20 mV at fast, where the delay is 4.60 ns and the latency one event. At slow an event is 6.4 mV, so two events stay inside the same allocation.
+     - system bench, vpp_max at every corner; model bench delays at each corner
+     - Met. vpp_high is 1.2270 V at slow and 1.2464 V at fs (``.ci/run`` on a clean clone of commit 3731ddb, extracted pump). The delays come from ``signoff sim`` of the model bench at slow and fast on the working tree of commit 1f56885.
+   * - R28
+     - The model's load is an ideal current, so an overload beyond the pump takes the model's VPP below ground while the ctrl bench waits for FAULT.
+     - Model range
+     - The model's VPP stops at 0 V, where a real load stops drawing (Design failures, section 6.2).
+     - ctrl bench, 2 mA overload
+     - Met. FAULT sets 1026 periods after the last skip with VPP at 0.03 V (commit a31c0e2 with the floor).

@@ -256,3 +256,13 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 
 5.3 Trip spread depends on the sample set
    Adding two capacitors to vpp_div changes which random values each of the 50 fixed seeds gives to the comparator, although the capacitors carry no current in the trip bench. With that one change and no start-up comparator, the trip sigma at the slow corner came out at 9.7 mV and mean plus and minus 3 sigma at 1.148 to 1.207 V, outside the 1.155 to 1.205 V row, against 7.2 mV on the sample set of the committed design. The row is met on its fixed samples, but its margin is smaller than the 50-sample figure suggests. The outliers decided in 2.4 to 3.4 ns, so they are offsets and not slow decisions.
+
+6 Model and logic
+-----------------
+
+6.1 READY on a stale decision at a new wake
+   The comparator's latch keeps its last decision while EN is low, because its clock runs only inside the kick windows. In the first vpp_ctrl, READY rose at the first skip seen after EN rose, and after EN had been toggled in regulation it rose three periods into the new wake with VPP at 1.02 V, on the skip left from the last regulation. The ctrl bench counted two failures (wake_abort_low and ready_band). vpp_ctrl now counts skips only after the synchronised EN has been high for two periods, by which time the UP synchroniser holds a decision taken after EN rose, and the bench counts none.
+
+6.2 Model VPP below ground in an overload
+   With 2 mA drawn from the model, VPP fell to -4.75 V while the ctrl bench waited for FAULT, as the load is an ideal current and a fired event's charge stays finite. A real load draws nothing below ground, so the model's VPP now stops at 0 V. The bench's overload check then read FAULT 1026 periods after the last skip with VPP at 0.03 V.
+

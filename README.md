@@ -2,7 +2,7 @@
 
 lilvpp is a boosted write-wordline generator for a low-voltage ternary CAM on IHP SG13G2. A one-stage, two-branch, gate-boosted sg13_hv NMOS doubler charges a 200 pF reservoir (VPP) from the 0.9 to 1.1 V rail. A rhigh divider and a clocked StrongARM comparator skip whole pump events while VPP is above the 1.18 V trip, so VPP is regulated near 1.20 V. A cross-coupled level shifter and a PMOS driver put VPP on the write wordline of a 16-cell TCAM row.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice with the kit's models. The pump (pump_drv and pump_core) is also drawn, by the gdstk script `layout/pump.py` over the kit's PCells, and is DRC and LVS clean. Every bench that instantiates the pump simulates its extracted netlist, and each figure below says which netlist made it.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice with the kit's models. A real-number SystemVerilog model of the pump and its loop (`model/`) takes its parameters from block runs at each corner and carries the records too long for the transistors. The datasheet, *lilvpp datasheet* (`doc/datasheet.rst`), gathers the figures by row and corner with the main curves, the model's long records and what changed from the original tripler. The pump (pump_drv and pump_core) is also drawn, by the gdstk script `layout/pump.py` over the kit's PCells, and is DRC and LVS clean. Every bench that instantiates the pump simulates its extracted netlist, and each figure below says which netlist made it.
 
 ## 1 Block diagram
 
@@ -29,6 +29,7 @@ The blocks are listed in the following table.
 | lvl_shift | Cross-coupled VDD to VPP level shifter, for WLSEL and for the clamp gate |
 | wl_drv | PMOS wordline driver on VPP |
 | lilvpp | Top level |
+| vpp_ctrl | READY and FAULT logic in synthesisable SystemVerilog (`rtl/`), clocked by CLK, with two-flop synchronisers on EN and UP |
 | tcam16t, tcam_col, tcam_row | The bench load: one row of 16 own 16-transistor cells with bitline and search-line drivers, matchline precharge and sense, and the other 63 rows as cap_cmim loads |
 
 ## 2 Ports
@@ -44,6 +45,11 @@ The top level has the following ports.
 | WLSEL | input | VDD | row select |
 | WL | output | VPP | write wordline |
 | VPP | output | 1.14 to 1.26 V | boosted rail |
+| RST_N | input | VDD | reset of vpp_ctrl, active low |
+| READY | output | VDD | VPP is regulated: an event has been skipped since EN rose |
+| FAULT | output | VDD | no event skipped for 1024 CLK periods while enabled |
+
+The timing of READY and FAULT is given in the datasheet, *lilvpp datasheet*, section 8.
 
 ## 3 Power-up
 
@@ -109,7 +115,7 @@ make        # the whole circuit at tt, then plots of VPP, WL and the matchline i
 make test   # the measurement tests and the lock check
 ```
 
-Both first run `make setup`, which installs the packages of `requirements.txt` in Python 3 and gdstk in the kit's Python. `make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, `make layout` writes the pump's GDS to `build/gds/`, and `make picture` draws it in `doc/figures/`. The targets that simulate the pump build its layout first. `make charge` runs the charge bench and `make stress` the stress bench on the pump's schematic at every corner. Outside CI, `make trip200` runs the trip bench on 200 samples at slow and `make crossings` runs each block's shortest bench at the corner crossings of *Corner crossings*. `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
+Both first run `make setup`, which installs the packages of `requirements.txt` in Python 3 and gdstk in the kit's Python. `make sim BENCH=wake CORNER=slow` runs one bench at one corner, `make signoff` runs the whole sign-off, `make layout` writes the pump's GDS to `build/gds/`, and `make picture` draws it in `doc/figures/`. The targets that simulate the pump build its layout first. `make charge` runs the charge bench and `make stress` the stress bench on the pump's schematic at every corner. Outside CI, `make trip200` runs the trip bench on 200 samples at slow and `make crossings` runs each block's shortest bench at the corner crossings of *Corner crossings*. `make model` runs the model bench at tt, slow and fast, `make ctrl` the logic bench and reset test, and `make flow` takes vpp_ctrl through the kit's OpenROAD flow. `make records` runs the long records of the model in Icarus (VPP, events, supply current and efficiency at loads of 0 to 50 uA, and 1 ms with the load stepping between 0 and 50 uA) into `build/records`, and `PARAMS=FILE` passes a parameter file of the model bench. `make wmargin-sf` runs the write-margin bench at sf, and `make datasheet-figures` draws the datasheet's curves in `doc/figures/` from kept runs. `make tables` rewrites the gm/ID and inverter delay tables in `doc/tables/` that the size comments cite. `bash .ci/run` is what CI runs.
 
 ## 6 Files
 
@@ -117,8 +123,11 @@ Both first run `make setup`, which installs the packages of `requirements.txt` i
 |---|---|
 | cells/ | one subcircuit a file |
 | layout/ | the gdstk script that draws the pump |
-| benches/ | ngspice decks, one a row of the specification, the recovery, timing, stress and charge decks, `cam_decks.py`, which writes `row.sp` and `system.sp`, and the crossings configuration |
-| python/lilvpp/ | measurement of wake, band, ripple, supply current, sigma and device stress; table and plot scripts |
-| tests/ | tests of the measurement code on synthetic waveforms, and the planted faults |
+| model/ | the real-number SystemVerilog model, one block a file |
+| rtl/ | vpp_ctrl, the READY and FAULT logic |
+| flow/ | the OpenROAD flow settings, constraints and script of vpp_ctrl |
+| benches/ | ngspice decks, one a row of the specification, the recovery, timing, stress and charge decks, `cam_decks.py`, which writes `row.sp` and `system.sp`, and the crossings configuration; `model/`, the block decks and wake testbench of the model bench; `ctrl/`, the testbench of vpp_ctrl around the model and its reset test; `records/`, the testbenches of the model's long records |
+| python/lilvpp/ | measurement of wake, band, ripple, supply current, sigma and device stress; the model bench (`model.py`), the long records (`records.py`), table and plot scripts |
+| tests/ | tests of the measurement, fit and report code on synthetic data, and the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | architecture changes, design review, design failures, corner crossings, tables and figures |
+| doc/ | the datasheet, architecture changes, design review, design failures, corner crossings, tables and figures |

@@ -128,6 +128,8 @@ The five corners pair process, supply and temperature as follows: tt (tt, 1.0 V,
 5.1 Runs
    Every figure below names one of the runs in the following table. In each run that holds the pump, the pump is its extracted netlist and every other block is its schematic, which signoff's own report calls schematic.
 
+   Run F gave every figure of run A again, to the last digit that signoff prints, on the same cells and decks, except those of the idle bench, which now runs 9.4 us to hold two whole refresh cycles, and of the timing bench, which is back at reltol 1e-4 and gave run B's figures. Where a table names run A, run F holds the same figure.
+
    .. list-table::
       :header-rows: 1
       :widths: 6 64 30
@@ -150,9 +152,12 @@ The five corners pair process, supply and temperature as follows: tt (tt, 1.0 V,
       * - E
         - ``python3 -m lilvpp.records load`` and ``steps`` on the model of section 7
         - model
+      * - F
+        - ``.ci/run`` on a clean clone of commit bc9f77a
+        - extracted pump, the pump's schematic in the stress bench, the model and the logic
 
 5.2 Specification rows
-   The rows of the specification are listed in the following table with their limits and their figures at each corner. Margin is the distance from the worst figure to the limit, negative where the row is missed. The rows of the model, vpp_ctrl and its flow have not yet been run in a whole sign-off run, and their figures will be entered from the next one.
+   The rows of the specification are listed in the following table with their limits and their figures at each corner. Margin is the distance from the worst figure to the limit, negative where the row is missed. The rows of the model, vpp_ctrl and its flow come from run F.
 
    .. list-table::
       :header-rows: 1
@@ -281,14 +286,14 @@ The five corners pair process, supply and temperature as follows: tt (tt, 1.0 V,
         - met
       * - idle_current
         - at most 35 uA at tt
-        - 34.52
+        - 34.51
         -
         -
         -
         -
-        - 0.48 uA
+        - 0.49 uA
         - extracted pump
-        - A
+        - F
         - met
       * - efficiency (stretch)
         - at least 50 % at 50 uA, tt
@@ -303,72 +308,72 @@ The five corners pair process, supply and temperature as follows: tt (tt, 1.0 V,
         - unmet
       * - model_wake
         - error at most 15 % at tt
-        - not yet run
+        - 1.529
         -
         -
         -
         -
-        -
-        - model and transistors
-        -
-        - pending
+        - 13.5 %
+        - model and extracted pump
+        - F
+        - met
       * - ctrl_bench
         - 0 failed checks
-        - not yet run
+        - 0
         -
         -
         -
         -
-        -
-        - logic
-        -
-        - pending
+        - 0
+        - logic and model
+        - F
+        - met
       * - ctrl_reset
         - 0 unknown outputs after reset
-        - not yet run
+        - 0
         -
         -
         -
         -
-        -
+        - 0
         - logic
-        -
-        - pending
+        - F
+        - met
       * - flow_setup
         - worst setup slack at least 0 ns
-        - not yet run
+        - 7.6439
         -
         -
         -
         -
-        -
+        - 7.64 ns
         - routed logic
-        -
-        - pending
+        - F
+        - met
       * - flow_hold
         - worst hold slack at least 0 ns
-        - not yet run
+        - 0.1058
         -
         -
         -
         -
-        -
+        - 0.106 ns
         - routed logic
-        -
-        - pending
+        - F
+        - met
       * - flow_route
         - 0 route violations
-        - not yet run
+        - 0
         -
         -
         -
         -
-        -
+        - 0
         - routed logic
-        -
-        - pending
+        - F
+        - met
 
-   The row vpp_low is the band-entry level itself. From the first skipped event to the end of the system bench the lowest VPP is 1.1974 V at tt and 1.1861 V (fast) to 1.2018 V (slow), 46 mV above the limit (run A). The trip row's 50 samples give a mean of 1.17866 V and a sigma of 4.70 mV. On 200 samples at slow (run C) every sample finished, and the mean is 1.17930 V with a sigma of 4.55 mV, so mean and 3 sigma lie within 1.1656 to 1.1930 V, 10.6 mV inside the row. The efficiency is averaged over 13 events in 0.63 us, over which the VDD current drifts by -22.7 uA/us, and the idle current over one whole refresh cycle of 1.74 us, so its drift is not printed (run A). The open-loop figure is the level that the last three window averages tend to, with a drift of -3.3 mV/us, and the drawn pump's own configuration gives the same 1.4274 V (run A).
+   The row vpp_low is the band-entry level itself. From the first skipped event to the end of the system bench the lowest VPP is 1.1974 V at tt and 1.1861 V (fast) to 1.2018 V (slow), 46 mV above the limit (run A). The trip row's 50 samples give a mean of 1.17866 V and a sigma of 4.70 mV. On 200 samples at slow (run C) every sample finished, and the mean is 1.17930 V with a sigma of 4.55 mV, so mean and 3 sigma lie within 1.1656 to 1.1930 V, 10.6 mV inside the row. The efficiency is averaged over 13 events in 0.63 us, over which the VDD current drifts by -22.7 uA/us, and the idle current over two whole refresh cycles of 1.74 us each, with a drift of -0.0045 uA/us from the first to the second (run F). The model's wake error is 1.824 % at slow and 2.548 % at fast (``signoff sim signoff/lilvpp.toml model --corner slow,fast`` on commit bc9f77a). The flow's slacks are 7.6439 ns (setup) and 0.3275 ns (hold) at slow and 7.8546 ns and 0.1058 ns at fast, with a 5 % derate, and the reset test on the routed netlist with the kit's cell models found no unknown output (run F). The open-loop figure is the level that the last three window averages tend to, with a drift of -3.3 mV/us, and the drawn pump's own configuration gives the same 1.4274 V (run A).
 
 5.3 Device and recovery rows
    The project's own rows guard device ratings, junctions, recovery and the event sequence. They are listed in the following table and are judged at every corner like the specification's rows.
@@ -500,64 +505,39 @@ The five corners pair process, supply and temperature as follows: tt (tt, 1.0 V,
         - met
       * - timing_gap
         - at least 0.5 ns
-        - -1.4488
-        - -5.3332
-        - -0.7510
-        - -2.8293
-        - -1.1288
-        - -5.83 ns
+        - -1.4072
+        - -5.3150
+        - -0.7252
+        - -2.7882
+        - -1.0890
+        - -5.82 ns
         - extracted pump
-        - A
+        - F
         - unmet
       * - timing_output_gap
         - at least 0.5 ns
-        - 0.7478
-        - 1.0516
-        - 0.5112
-        - 0.7708
-        - 0.6011
-        - 11 ps
-        - extracted pump
-        - A
-        - met
-      * - timing_window
-        - at least 4.0 ns
-        - 6.2162
-        - 3.9445
-        - 7.2993
-        - 5.4315
-        - 6.6307
-        - -55 ps
-        - extracted pump
-        - A
-        - see below
-
-   Run A ran the timing bench at reltol 1e-3, which moves its figures by up to 54 ps, and the bench is back at the sign-off options' reltol of 1e-4 (*Design failures*, section 4.16). The timing figures at 1e-4 are listed in the following table. The window at slow is met by 33 ps on the extracted pump, and the pump's schematic gives 3.94 ns there.
-
-   .. list-table::
-      :header-rows: 1
-      :widths: 20 20 20 20 20
-
-      * - Row
-        - tt
-        - slow
-        - fast
-        - Run
-      * - timing_gap
-        - not listed
-        - -5.3150
-        - -0.7252
-        - B
-      * - timing_output_gap
         - 0.7533
         - 1.0743
         - 0.5133
-        - B
+        - 0.7752
+        - 0.5967
+        - 13 ps
+        - extracted pump
+        - F
+        - met
       * - timing_window
+        - at least 4.0 ns
         - 6.3013
         - 4.0332
         - 7.3533
-        - B, and ``signoff sim`` of the timing bench at slow on the working tree of commit 3731ddb
+        - 5.5027
+        - 6.6952
+        - 33 ps
+        - extracted pump
+        - F
+        - met
+
+   Run A ran the timing bench at reltol 1e-3, which put the window at slow at 3.9445 ns, and the bench is back at the sign-off options' reltol of 1e-4 (*Design failures*, section 4.16). The window at slow is met by 33 ps on the extracted pump, and the pump's schematic gives 3.94 ns there.
 
    The smallest gap of all is the input-gate reset, which comes on after the plate has risen while the input switch is already off. The junction figure is the drain of the output-gate reset PMOS XMRO, forward into its n-well on the output gate at each plate rise. Both stay open (section 10).
 
@@ -923,10 +903,10 @@ Records of a millisecond and more are run on the real-number SystemVerilog model
         - in
    
 
-   VPP stays inside 1.14 to 1.26 V at every load with all three parameter sets. The ripple of about 25 mV at tt is one refresh, two events of about 12.6 mV each, 10 ns apart, one of each branch. The decision for an event is taken from VPP before the event ahead of it has landed, so both fire. The transistors do this at 50 uA, where VPP spans 1.1800 to 1.2091 V in the efficiency bench of run A, but at no load they fire one event a refresh, 12.8 mV, as the comparator then resolves slowly enough to see the event in progress (idle bench, 9.4 us at tt, ``signoff sim`` on the working tree of commit 1f56885). The model decides on VPP at the comparator clock whatever the overdrive, so its ripple at light load is about twice the transistors'. At 50 uA the model's efficiency at tt is 28.9 %, against 29.27 % on transistors (efficiency bench, run A).
+   VPP stays inside 1.14 to 1.26 V at every load with all three parameter sets. The ripple of about 25 mV at tt is one refresh, two events of about 12.6 mV each, 10 ns apart, one of each branch. The decision for an event is taken from VPP before the event ahead of it has landed, so both fire. The transistors do this at 50 uA, where VPP spans 1.1800 to 1.2091 V in the efficiency bench of run A, but at no load they fire one event a refresh, 12.8 mV, as the comparator then resolves slowly enough to see the event in progress (idle bench at tt, run F). The model decides on VPP at the comparator clock whatever the overdrive, so its ripple at light load is about twice the transistors'. At 50 uA the model's efficiency at tt is 28.9 %, against 29.27 % on transistors (efficiency bench, run A).
 
 7.3 Refresh at no load
-   With no load the model fires 0.46 million events a second at tt, a refresh of two events every 4.35 us, and draws 35.9 uA from VDD. On transistors the refresh cycle is 1.74 us and the current 34.52 uA (idle bench, run A), so the model's droop at no load is slower than the circuit's, while its supply current, mostly bias and the VDD charge of the skipped slots, is close. At slow it fires 2.00 million events a second, as each skipped slot takes 21.5 fC from VPP in that fit (``q_vpp_skip``), and draws 46.8 uA. At fast it fires 0.58 million a second and draws 44.2 uA.
+   With no load the model fires 0.46 million events a second at tt, a refresh of two events every 4.35 us, and draws 35.9 uA from VDD. On transistors one event refreshes VPP every 1.74 us and the current is 34.51 uA (idle bench, run F), so the model's droop at no load is slower than the circuit's, while its supply current, mostly bias and the VDD charge of the skipped slots, is close. At slow it fires 2.00 million events a second, as each skipped slot takes 21.5 fC from VPP in that fit (``q_vpp_skip``), and draws 46.8 uA. At fast it fires 0.58 million a second and draws 44.2 uA.
 
 7.4 Load steps
    The load was stepped between 50 uA and 0 every 100 us for 1 ms after EN, starting at 50 uA. The figures are listed in the following table (``python3 -m lilvpp.records steps``). The lowest VPP after band entry is the entry level itself, so the lowest and highest VPP from the first skipped event to the end are given as well.
@@ -1260,7 +1240,7 @@ The rows and parts that are not met are listed in the following table with their
      - 0.9607 V (tt) to 1.2260 V (slow) at the drain of XMRO into its well on the output gate at every plate rise, and 0.2943 V (fast) to 0.6215 V (slow) at the precharge PMOS XMP during the VDD ramp (run A, pump schematic). Three attempts each (sections 3.29 and 3.32).
    * - timing_gap
      - 0.5 ns
-     - -0.7252 ns (fast) to -5.3150 ns (slow), the input-gate reset after the plate rise (run B). Three clk4ph changes and two pump_drv changes (sections 3.28 and 3.33).
+     - -0.7252 ns (fast) to -5.3150 ns (slow), the input-gate reset after the plate rise (run F). Three clk4ph changes and two pump_drv changes (sections 3.28 and 3.33).
    * - efficiency (stretch)
      - 50 %
      - 29.27 % at tt (run A), and 29.67 % over 18 events from 1 to 2 us on commit 461f6fc. The model at tt gives 28.9 % (section 7), as each fired event draws 2.9 times its delivered charge from VDD plus 1.4 pC in the model bench's fit.
@@ -1275,16 +1255,7 @@ The rows and parts that are not met are listed in the following table with their
      - 1.43 V at slow on the extracted pump, but 1.63 V (tt), 1.80 V (fast) and 1.83 V (fs) from 1.45 V over 1.5 us (``signoff sim`` on commit c6c8b6b). In regulation VPP stays at or under 1.2464 V.
    * - CI CPU time
      - 9000 s of ngspice time
-     - 29079 s charged in 5399 s of wall time (run A).
-   * - idle_current drift
-     - printed beside the figure
-     - One whole refresh cycle of 1.74 us only, so no drift is printed (run A).
-   * - model_wake, ctrl_bench, ctrl_reset, flow_setup, flow_hold, flow_route
-     - as in section 5.2
-     - not yet run
-   * - planted faults of the model and the logic
-     - one each
-     - not yet run
+     - 28545 s charged in 5421 s of wall time (run F), 29079 s in 5399 s in run A.
    * - own script of LU.b and the wide-metal spacing rules
      - a second measurement of two kit rules
      - not written, because ``signoff drc`` runs the kit's KLayout deck on the drawn pump, and that deck checks both rules on the same layout

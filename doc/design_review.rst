@@ -195,7 +195,7 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - CI time
      - The wake bench runs at reltol 1e-3 (0.4317 us against 0.4307 us at slow), the recovery bench's load pulse comes 0.57 us after band entry at slow instead of 2 us, the system bench writes and searches before its load steps and ends at 0.95 us instead of 1.41 us, and the planted clk4ph fault is aimed at the short timing bench instead of the open loop. The new stress bench runs at reltol 1e-3. Then the recovery bench's clock pause became 1.0 us instead of 2.5 us and its load pulse comes 0.6 us after the restart, the wake bench raises EN at 0.6 us instead of 1 us and stops 0.3 us after band entry instead of 0.6 us, the stress bench drops EN at 0.9 us, the efficiency bench averages from 0.5 us and ends at 1.3 us, the open loop runs 0.9 us with 0.25 us windows, and each trip sample prints its CPU time. A larger time-step cap, trapezoidal integration, reltol 1e-3 on the timing bench and fewer simulations at once were tried and not kept (Design failures, sections 4.14, 4.16 and 4.17).
      - ``.ci/run`` prints each bench's CPU time and the charged total against a budget of 9000 s
-     - Open. ``.ci/run`` on a clean clone of commit 461f6fc took 3582 s of wall time and was charged 23397 s without the idle run, against 9000 s. On a clean clone of commit 3731ddb, with at most eight simulations at once, it took 5399 s and was charged 29079 s with the idle run (2714 s), as the same decks cost more CPU time in that run: the system bench 6957 s against 4577 s, the start-up bench 2166 s against 1672 s. The shortened benches took less where their runs were comparable: the two open loops 1289 s and 1380 s over 0.9 us, against about 1450 s each over 1.5 us, and the recovery bench 5965 s against 6297 s. The CPU time of a run depends on what shares the machine with it, so the budget stays open in ``signoff/pending``.
+     - Open. ``.ci/run`` on a clean clone of commit 461f6fc took 3582 s of wall time and was charged 23397 s without the idle run, against 9000 s. On a clean clone of commit 3731ddb, with at most eight simulations at once, it took 5399 s and was charged 29079 s with the idle run (2714 s), as the same decks cost more CPU time in that run: the system bench 6957 s against 4577 s, the start-up bench 2166 s against 1672 s. The shortened benches took less where their runs were comparable: the two open loops 1289 s and 1380 s over 0.9 us, against about 1450 s each over 1.5 us, and the recovery bench 5965 s against 6297 s. On a clean clone of commit bc9f77a, with the model, logic and flow benches and the idle bench over two refresh cycles (9.4 us), it took 5421 s and was charged 28545 s, the model bench 519 s of it. The CPU time of a run depends on what shares the machine with it, so the budget stays open in ``signoff/pending``.
    * - R25
      - The comparator's latch holds its last decision while EN is low. After EN is toggled in regulation, the first decision that vpp_ctrl sees in the new wake is the skip of the last regulation, so READY rises with VPP near VDD.
      - Wrong READY

@@ -53,11 +53,11 @@ The timing of READY and FAULT is given in the datasheet, *lilvpp datasheet*, sec
 
 ## 3 Power-up
 
-With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.361 us after VDD has settled, and within 14.1 mV by the time the wake bench raises EN at 0.6 us (wake bench in `.ci/run` on a clean clone of commit 3731ddb, extracted pump). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
+With EN low the clamp ties VPP to VDD. At the slow corner with 50 uA on VPP it brings VPP within 30 mV of VDD 0.361 us after VDD has settled, and within 14.1 mV by the time the wake bench raises EN at 0.6 us (wake bench in `.ci/run` on a clean clone of commit bc9f77a, extracted pump). EN should therefore rise no earlier than 0.4 us after VDD has settled for the wake time below to hold. An earlier EN is safe all the same: with EN high the VPP-low detector keeps the clamp on until VPP is near VDD, and the generator reaches the band from 0 V within the start-up time below.
 
 ## 4 Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit 3731ddb, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C), unless a row names another run. Every bench that holds the pump simulated its extracted netlist with the other blocks as schematics (the netlist column says "extracted pump"); signoff's own report calls these figures schematic, because the other blocks are not drawn. The stress bench simulates the pump's schematic, so that every device keeps its name. That run ran the timing bench at reltol 1e-3, which put the window at slow at 3.9445 ns, under its limit, so the bench is back at 1e-4 (Design failures, section 4.16) and its figures come from the run of the same deck and cells on commit 461f6fc. That run also ended in SIGNOFF FAIL because the configuration named attempt records that signoff reads as files, and these were taken out. Every other row was met or stands in `signoff/pending`, and the drawn pump's run ended in SIGNOFF PASS.
+The figures below come from one run, `.ci/run` on a clean clone of commit bc9f77a, at the five corners of the specification (tt; slow: ss, 0.9 V, -40 C; fast: ff, 1.1 V, 85 C; sf: 0.9 V, -40 C; fs: 1.1 V, 85 C), unless a row names another run. Every bench that holds the pump simulated its extracted netlist with the other blocks as schematics (the netlist column says "extracted pump"); signoff's own report calls these figures schematic, because the other blocks are not drawn. The stress bench simulates the pump's schematic, so that every device keeps its name. The generator's run ended in SIGNOFF OPEN, with every row met except those in `signoff/pending`, and all three planted faults were caught. The drawn pump's run ended in SIGNOFF PASS, its planted layout fault caught. The datasheet, *lilvpp datasheet*, section 5, gives every figure by corner.
 
 | row | limit | figure | netlist | status |
 |---|---|---|---|---|
@@ -72,9 +72,14 @@ The figures below come from one run, `.ci/run` on a clean clone of commit 3731dd
 | trip_spread | 1.155 to 1.205 V, mean and 3 sigma, 50 samples at slow | 1.1645 to 1.1928 V (mean 1.17866 V, sigma 4.70 mV); the comparator and divider did not change | schematic | met |
 | write_margin | sigma over mean at most 0.2, 50 samples at slow | 0.0367 | schematic | met |
 | write_margin_sign | mean at least 0 V | 0.400 V | schematic | met |
-| idle_current | at most 35 uA at tt | 34.5156 uA over one whole refresh cycle of 1.74 us, so no drift could be printed; 31.85 uA over two cycles with a drift of 0.10 uA/us on commit abdc6a3, before the pump changed | extracted pump | met, 0.48 uA of margin |
+| idle_current | at most 35 uA at tt | 34.5117 uA over two whole refresh cycles of 1.74 us, drift -0.0045 uA/us from the first to the second | extracted pump | met, 0.49 uA of margin |
 | efficiency (stretch) | at least 50 % at tt | 29.27 % over 13 events in 0.63 us; the VDD current drifts -22.7 uA/us from the first half of those events to the second (204.0 uA on average). Over 18 events from 1 us to 2 us it was 29.67 % on commit 461f6fc | extracted pump | missed, stretch row (design review, R8) |
-| model_wake, ctrl_bench, ctrl_reset, flow rows | | none | | pending: the model and vpp_ctrl are not built |
+| model_wake | model's wake error at most 15 % at tt | 1.529 % (model 0.1479 us, transistors 0.1502 us); 1.824 % at slow and 2.548 % at fast (`make model` on commit bc9f77a) | model, extracted pump | met |
+| ctrl_bench | 0 failed checks | 0 | vpp_ctrl and the model | met |
+| ctrl_reset | 0 unknown outputs after reset | 0, and 0 on the routed netlist with the kit's cell models | vpp_ctrl | met |
+| flow_setup | at least 0 ns | 7.6439 ns (slow), 7.8546 ns (fast), 5 % derate | routed vpp_ctrl | met |
+| flow_hold | at least 0 ns | 0.3275 ns (slow), 0.1058 ns (fast), 5 % derate | routed vpp_ctrl | met |
+| flow_route | 0 violations | 0 | routed vpp_ctrl | met |
 
 The project's own rows follow. They guard design choices, and signoff judges them at every corner like the specification's rows.
 
@@ -87,14 +92,14 @@ The project's own rows follow. They guard design choices, and signoff judges the
 | recover_clock | at most 3.0 us | 0.1985 us at tt; 0.0863 us (fast) to 0.4315 us (slow), after a 1.0 us clock pause. With the 2.5 us pause of commit 461f6fc it was 0.0871 to 0.4620 us, as the clamp holds VPP in a sawtooth of some tens of millivolts and the restart finds it at another point of it | extracted pump | met |
 | recover_load | at most 3.0 us | 0.1400 us at tt; 0.0766 us (fast) to 0.4317 us (slow), after 500 uA for 0.5 us | extracted pump | met |
 | timing_output_gap | at least 0.5 ns | 0.5133 ns (fast) to 1.0743 ns (slow), 0.7533 ns at tt | extracted pump | met |
-| timing_window | at least 4.0 ns | 4.0332 ns (slow) to 7.3533 ns (fast), 6.3013 ns at tt; 4.0332 ns at slow again in `signoff sim` of the timing bench on the working tree of commit 3731ddb at reltol 1e-4. The pump's schematic gives 3.94 ns at slow | extracted pump | met by 33 ps at slow |
+| timing_window | at least 4.0 ns | 4.0332 ns (slow) to 7.3533 ns (fast), 6.3013 ns at tt. The pump's schematic gives 3.94 ns at slow | extracted pump | met by 33 ps at slow |
 | timing_gap | at least 0.5 ns | -5.3150 ns (slow) to -0.7252 ns (fast): the input-gate reset comes on after the plate has risen, while the input switch is already off; every other gap is at least 0.5133 ns | extracted pump | missed, pending with three attempts (design review, R22) |
 
 The system bench now powers the generator up from 0 V and raises EN 0.3 us later, because its operating point with VDD up did not converge at sf with the redrawn pump (Design failures, section 4.13). The divider, rhigh with 4.5 pF at its tap, is still settling then, so in this bench the loop regulates about 20 mV higher than after a start from a settled operating point: on commit b73cf05, with EN at 20 ns and the memory cycle at 0.7 us, the same cells gave a regulated minimum of 1.1779 to 1.1824 V and a maximum of 1.2055 to 1.2198 V at tt, slow, fast and fs (its run at sf did not start).
 
 The wake bench also prints the pump's own figures, on the extracted pump. The net current out of the pump at VPP = VDD, its VPP-side drivers included, is 156 uA at tt and 51 uA (slow) to 293 uA (fs). The output-gate peak is 2.48 to 2.66 V and the input-gate peak 2.33 to 2.78 V, inside the 3.3 V rating. Two pump figures are still open, and are read on the pump's schematic by the charge bench (`make charge`), because the extracted netlist names no device whose channel current could be read: the charge returned from VPP through the output switches, 26.0 % at slow against 1 %, and the refill of the flying node, 45.8 mV short of VDD at slow against 30 mV (signoff/pending gives the runs; design review, R12 and R13).
 
-The same run took 5399 s of wall time on 8 cores, with the generator's run limited to six simulations at once, a limit that was then taken out again (Design failures, section 4.17). Its ngspice runs were charged 29079 s by `lilvpp.cputime` (CPU time, or elapsed time where a run printed no CPU line), far more than the 9000 s budget of the design review (R24): the system bench 6957 s for five corners, the recovery bench 5965 s, the idle run 2714 s and the trip samples 2622 s. The same decks were charged less on commit 461f6fc (the system bench 4577 s), so the figure depends on the load on the machine. The budget is listed as open in `signoff/pending`. `.ci/run` prints each bench's CPU and elapsed time at its end.
+The same run took 5421 s of wall time on 8 cores. Its ngspice runs were charged 28545 s by `lilvpp.cputime` (CPU time, or elapsed time where a run printed no CPU line), far more than the 9000 s budget of the design review (R24): the system bench 6324 s for five corners, the recovery bench 5080 s, the idle run 3083 s, the trip samples 2508 s and the model bench 519 s. The budget is listed as open in `signoff/pending`. `.ci/run` prints each bench's CPU and elapsed time at its end.
 
 ![VPP in the system bench at tt](doc/figures/system_vpp.png)
 

@@ -636,7 +636,7 @@ The five corners pair process, supply and temperature as follows: tt (tt, 1.0 V,
 Records of a millisecond and more are run on the real-number SystemVerilog model (``model/lilvpp_model.sv``) in Icarus, because the whole circuit on transistors took about 1400 s of CPU time a corner for its 1.2 us in run A. Each record is one command, and its testbench in ``benches/records/`` sets the load through the model's ``i_load`` and reads ``vpp``, ``q_supply``, ``fired`` and ``skipped`` every nanosecond. The model updates ``vpp`` at each comparator clock and each event, so the lowest value read lies a few nanoseconds of droop above the value just before an event.
 
 7.1 Parameters
-   The records ran on the model files of the working tree of commit 1f56885, whose SHA-256 over ``model/*.sv`` begins 4e17ee5901b7 (each record prints it). Three parameter sets were used. At tt the model's defaults, which are the fit of the model bench (``signoff sim`` of the model bench at tt on the same tree, block runs on the extracted pump). Its model wake was 0.1479 us against the transistors' 0.1502 us, an error of 1.5 %. At slow and fast the ``model_params.txt`` that the model bench wrote at that corner on the same tree, passed with ``+params=``, with a VDD of 0.9 V and 1.1 V for the efficiency. The model bench gave a wake error of 1.8 % at slow (0.4146 us against 0.4223 us) and 2.5 % at fast (0.0551 us against 0.0565 us).
+   The records ran on the model files of the working tree of commit 1f56885, committed unchanged in commit a31c0e2, whose SHA-256 over ``model/*.sv`` begins 4e17ee5901b7 (each record prints it). Three parameter sets were used. At tt the model's defaults, which are the fit of the model bench (``signoff sim`` of the model bench at tt on the same tree, block runs on the extracted pump). Its model wake was 0.1479 us against the transistors' 0.1502 us, an error of 1.5 %. At slow and fast the ``model_params.txt`` that the model bench wrote at that corner on the same tree, passed with ``+params=``, with a VDD of 0.9 V and 1.1 V for the efficiency. The model bench gave a wake error of 1.8 % at slow (0.4146 us against 0.4223 us) and 2.5 % at fast (0.0551 us against 0.0565 us).
 
 7.2 Load
    Each load was held from standby through EN and 100 us of settling, and VPP was then read over 200 us. The drift is the mean of the second half of that window less the mean of the first half. The figures at tt are listed in the following table (``python3 -m lilvpp.records load``).

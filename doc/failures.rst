@@ -266,3 +266,6 @@ Each failure below was met in simulation on the schematic. The cause and the fix
 6.2 Model VPP below ground in an overload
    With 2 mA drawn from the model, VPP fell to -4.75 V while the ctrl bench waited for FAULT, as the load is an ideal current and a fired event's charge stays finite. A real load draws nothing below ground, so the model's VPP now stops at 0 V. The bench's overload check then read FAULT 1026 periods after the last skip with VPP at 0.03 V.
 
+
+6.3 Model ripple at light load
+   The model decides on VPP at the comparator clock, which comes before the event in progress has landed, so a refresh is two events and the ripple about 25 mV at every load at tt. On transistors it is two events at 50 uA (VPP 1.1800 to 1.2091 V in the efficiency bench) but one event of 12.8 mV at no load (idle bench), as near the trip the comparator resolves slowly enough to see the event in progress. A trial copy that sampled VPP after each slot's transfer gave 12.8 mV at no load but also at 50 uA (``python3 -m lilvpp.records load --loads 0,50`` on a scratch copy of the model). It was not kept. A decision time that depends on the overdrive would serve both ends.

@@ -26,7 +26,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from .measure import MeasureError, number, read_wrdata  # noqa: E402
 from .records import TABLE_COLUMNS as LOAD_COLUMNS  # noqa: E402
-from .tripstats import TripStatsError, read_log_figure, trip_stats  # noqa: E402
+from .tripstats import TripStatsError, read_log_figure, sample_figures, trip_stats  # noqa: E402
 
 WAKE_COLUMNS = ["vpp", "ipp", "fa", "fb", "dpa", "dpb", "goa", "gob", "gia", "gib"]
 BAND = (1.14, 1.26)
@@ -60,24 +60,6 @@ def log_figure(path, figure):
     if value is None:
         raise DatasheetError(f"{path} prints no {figure}")
     return value
-
-
-def sample_figures(folder, figure):
-    """The figure of every sample run below a bench folder, with the names of the runs that printed none."""
-    runs = sorted(folder.glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not runs:
-        raise DatasheetError(f"no sample runs under {folder}")
-    values, failed = [], []
-    for run in runs:
-        log = run / "run.log"
-        value = read_log_figure(log, figure) if log.exists() else None
-        if value is None:
-            failed.append(run.name)
-        else:
-            values.append(value)
-    if len(values) < 3:
-        raise DatasheetError(f"{len(values)} finished runs under {folder} are too few for a sigma")
-    return values, failed
 
 
 def read_record_table(path):
@@ -138,7 +120,7 @@ def plot_wake(out, runs, enable, source):
 
 def plot_trip(out, folder, source):
     stats = trip_stats(folder)
-    values, _ = sample_figures(Path(folder) / "spec" / "trip", "vpp_trip_v")
+    values, _, _ = sample_figures(Path(folder) / "spec" / "trip", "vpp_trip_v")
     figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     axis.hist([1000 * value for value in values], bins=24, color="tab:blue", alpha=0.75)
     for level, style, label in ((stats["mean"], "-", f"mean {stats['mean']:.5f} V"),
@@ -167,7 +149,7 @@ def plot_wmargin(out, runs, source):
     wordlines = [0.80 + 0.005 * n for n in range(93)]
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for (name, folder), color in zip(runs, ("tab:blue", "tab:orange", "tab:green")):
-        margins, failed = sample_figures(folder, "margin_v")
+        margins, failed, _ = sample_figures(folder, "margin_v")
         mean_line, low_line, flip, sigma = margin_curve(margins, wordlines)
         note = f", {len(failed)} failed" if failed else ""
         axis.plot(wordlines, mean_line, color=color, linewidth=1.0,

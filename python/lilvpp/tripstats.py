@@ -61,6 +61,24 @@ def read_row(path, row):
     return values, counts.pop() if counts else None
 
 
+def sample_figures(folder, figure):
+    """The figure of every sample run below a bench folder, the names of the runs that printed none, and all runs."""
+    runs = sorted(Path(folder).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise TripStatsError(f"no sample runs under {folder}")
+    values, failed = [], []
+    for run in runs:
+        log = run / "run.log"
+        value = read_log_figure(log, figure) if log.exists() else None
+        if value is None:
+            failed.append(run.name)
+        else:
+            values.append(value)
+    if len(values) < 3:
+        raise TripStatsError(f"{len(values)} finished runs under {folder} are too few for a sigma")
+    return values, failed, runs
+
+
 def trip_stats(folder, bench="trip", figure="vpp_trip_v", row="trip_spread"):
     """Mean and sigma of the figure over the finished sample runs of a bench, and the number of failed runs.
 
@@ -68,19 +86,7 @@ def trip_stats(folder, bench="trip", figure="vpp_trip_v", row="trip_spread"):
     finished run is counted. The row in values.csv, mean minus and plus 3 sigma over the samples, must agree
     with the logs. signoff writes no value there when any run failed, so the row is then left out."""
     spec = Path(folder) / "spec"
-    runs = sorted((spec / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not runs:
-        raise TripStatsError(f"no sample runs under {spec / bench}")
-    samples, failed = [], []
-    for run in runs:
-        log = run / "run.log"
-        value = read_log_figure(log, figure) if log.exists() else None
-        if value is None:
-            failed.append(run.name)
-        else:
-            samples.append(value)
-    if len(samples) < 3:
-        raise TripStatsError(f"{len(samples)} finished runs are too few for a sigma")
+    samples, failed, runs = sample_figures(spec / bench, figure)
     mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
 
     values, count = read_row(spec / "values.csv", row)

@@ -18,7 +18,6 @@ from pathlib import Path
 from lilvpp.measure import MeasureError, average, band_entry, edges, number, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
-MODEL_SOURCES = ["clk4ph_model.sv", "pump_model.sv", "cmp_model.sv", "lilvpp_model.sv"]
 
 # Order of the parameter file, as the model reads it
 PARAMETERS = ["vdd", "c_res", "r_div", "r_clamp", "i_static", "g_event", "v_drop", "v_first", "k_vdd",
@@ -238,7 +237,8 @@ def model_wake(folder, params_path):
     """Band entry of the model's wake, from EN, in seconds."""
     work = Path(folder) / "model"
     work.mkdir(parents=True, exist_ok=True)
-    sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES] + [str(ROOT / "benches/model/wake_tb.sv")]
+    # every block of the model, as the records and the ctrl bench take them
+    sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv")) + [str(ROOT / "benches/model/wake_tb.sv")]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(work / "wake_tb.vvp")] + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0:

@@ -12,7 +12,7 @@ lilvpp generates the boosted write wordline of a low-voltage ternary CAM row on 
 
 The pump is a single gate-boosted stage of two branches. Each branch holds a 5 pF cap_cmim flying capacitor between an sg13_hv NMOS input switch from VDD and an sg13_hv NMOS output switch to the 200 pF reservoir. Branch A fires in the high half of CLK and branch B in the low half, so the pump delivers on both halves of the 50 MHz clock. Both switch gates are boosted through their own capacitors. The output-switch gate is kicked with the amplitude of VPP by drivers supplied from VPP, and the input-switch gate with twice VDD by a bootstrapped driver supplied from VDD. Every gate rests at the lower of the two nodes that its switch joins and is reset before the plate under it moves, so no switch conducts backwards.
 
-A rhigh divider (vpp_div) and a clocked StrongARM comparator (cmp_sa) compare VPP with the 0.6 V reference before every event. While VPP is above the 1.18 V trip the next event is skipped whole. A NOR-based four-phase generator (clk4ph) derives the plate, kick and reset phases of both branches from CLK and gates each branch by its own decision. A cross-coupled level shifter and a PMOS driver put VPP on the selected wordline. With EN low a PMOS clamp ties VPP to VDD, and with EN high a VPP-low detector holds the clamp on until VPP is near VDD, so the generator reaches the band from any VPP between 0 V and VDD. A small synthesised block (vpp_ctrl) reports READY and FAULT from the comparator's decisions.
+A rhigh divider (vpp_div) and a clocked StrongARM comparator (cmp_sa) compare VPP with the 0.6 V reference before every event. While VPP is above the 1.18 V trip the next event is skipped whole. A NOR-based four-phase generator (clk4ph) derives the plate, kick and reset phases of both branches from CLK and gates each branch by its own decision. A cross-coupled level shifter and a PMOS driver put VPP on the selected wordline. With EN low a PMOS clamp ties VPP to VDD, and with EN high a VPP-low detector holds the clamp on until VPP is near VDD, so the generator reaches the band from any VPP between 0 V and VDD. A small synthesised block (vpp_ctrl) reports READY and FAULT from the comparator's decisions. The UP path to vpp_ctrl is not in the delivered netlist (section 3).
 
 2 Block diagram
 ---------------
@@ -29,6 +29,8 @@ The blocks and their main signals are shown below.
                                  └─ UP ─► vpp_ctrl ─► READY, FAULT
     RST_N ─────────────────────────────► vpp_ctrl
 
+The UP path to vpp_ctrl is not in the delivered netlist (section 3).
+
 The pump (pump_drv and pump_core) is drawn as one cell, pump, and is DRC and LVS clean. Its layout is shown below, with branch A on the left and branch B mirrored on the right.
 
 .. figure:: figures/pump_layout.png
@@ -38,7 +40,7 @@ The pump (pump_drv and pump_core) is drawn as one cell, pump, and is DRC and LVS
 3 Ports
 -------
 
-The ports of the generator are listed in the following table. READY, FAULT and RST_N belong to vpp_ctrl, which takes UP from cmp_sa inside the IP.
+The ports of the generator are listed in the following table. READY, FAULT and RST_N are ports of vpp_ctrl, which the lilvpp subcircuit does not contain. UP is not a port of lilvpp, so vpp_ctrl is not connected to the delivered generator.
 
 .. list-table::
    :header-rows: 1

@@ -220,3 +220,9 @@ The landed design with the drawn pump was run at every corner and on altered cop
      - The model's VPP stops at 0 V, where a real load stops drawing (Design failures, section 6.2).
      - ctrl bench, 2 mA overload
      - Met. FAULT sets 1026 periods after the last skip with VPP at 0.03 V (commit a31c0e2 with the floor).
+   * - R29
+     - README and datasheet listed RST_N, READY and FAULT as lilvpp ports; its netlist has none, and UP is internal.
+     - Documents
+     - Separate vpp_ctrl port table; vpp_ctrl stated unconnected.
+     - README and datasheet, sections 1 to 3
+     - Met; no circuit change.

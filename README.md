@@ -34,7 +34,7 @@ The blocks are listed in the following table.
 
 ## 2 Ports
 
-The top level has the following ports.
+The lilvpp subcircuit has the following ports.
 
 | port | direction | level | description |
 |---|---|---|---|
@@ -45,6 +45,11 @@ The top level has the following ports.
 | WLSEL | input | VDD | row select |
 | WL | output | VPP | write wordline |
 | VPP | output | 1.14 to 1.26 V | boosted rail |
+
+vpp_ctrl has the following ports. It is delivered as RTL and is not connected to lilvpp, which does not bring out the comparator's decision UP.
+
+| port | direction | level | description |
+|---|---|---|---|
 | RST_N | input | VDD | reset of vpp_ctrl, active low |
 | READY | output | VDD | VPP is regulated: an event has been skipped since EN rose |
 | FAULT | output | VDD | no event skipped for 1024 CLK periods while enabled |
